@@ -1,0 +1,41 @@
+CONFIG := signoff/preamp.toml
+BENCHES := supply gain noise thd highpass psrr cmfb_loop diff_loop ripple system startup
+PYTHON ?= python3
+
+.PHONY: all views typical check signoff test pending clean
+
+all: views typical
+
+include rtl/rules.mk
+
+views: phasegen
+
+# TYPICAL CORNER
+# Each bench once at tt; only the figure lines of its output are kept.
+typical: views
+	@mkdir -p build/typical
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt > build/typical/$$bench.log 2>&1 || { cat build/typical/$$bench.log; exit 1; }; \
+	  grep -E '^[[:space:]]*[A-Za-z_][A-Za-z0-9_]*[[:space:]]+=[[:space:]]+[-+0-9.]' build/typical/$$bench.log | sed "s/^[[:space:]]*/$$bench./"; \
+	done
+
+# SIGN-OFF AND TESTS
+check: views
+	@status=0; \
+	signoff run $(CONFIG) || status=$$?; \
+	$(MAKE) --no-print-directory pending; \
+	$(MAKE) --no-print-directory test || status=1; \
+	exit $$status
+
+signoff: views
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: views
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,49 @@
+gain: 1 kHz gain of both ranges on both paths after the trim search
+.include fixture.inc
+xdut vdd 0 vmic micp micn outp outn ibias clk rst_n range trim2 trim1 trim0 preamp
+
+.control
+* TRIM SEARCH, HIGH RANGE, PATH L
+set best_code = 4
+set best_error = 100
+let code_try = 0
+while code_try < 8
+  alterparam code = $&code_try
+  reset
+  ac lin 1 1k 1k
+  let error_now = abs(db(v(outp)-v(outn)) - 9.6)
+  if error_now < $best_error
+    set best_error = "$&error_now"
+    set best_code = "$&code_try"
+  end
+  let code_try = code_try + 1
+end
+echo trim code $best_code
+alterparam code = $best_code
+
+* BOTH RANGES ON BOTH PATHS
+foreach path 0 1
+  foreach level 1 0
+    alterparam clock_low = $path
+    alterparam clock_high = $path
+    alterparam range = $level
+    reset
+    op
+    let settle_v = v(xdut.settle)
+    let range_hi_v = v(xdut.range_hi)
+    print settle_v range_hi_v
+    if settle_v > v(vdd)/2 | abs(range_hi_v - v(range)) > v(vdd)/2
+      echo "Error: the phase generator is not in its finished state"
+    end
+    ac lin 1 1k 1k
+    if $level = 1
+      let high_db = db(v(outp)-v(outn))
+      print high_db
+    else
+      let low_db = db(v(outp)-v(outn))
+      print low_db
+    end
+  end
+end
+.endc
+.end

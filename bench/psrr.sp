@@ -1,0 +1,27 @@
+psrr: supply rejection at 1 kHz referred to the microphone, path L held, and the output offset at the operating point
+.include fixture.inc
+xdut vdd 0 vmic micp micn outp outn ibias clk rst_n range trim2 trim1 trim0 preamp
+
+.control
+op
+let settle_v = v(xdut.settle)
+let range_hi_v = v(xdut.range_hi)
+print settle_v range_hi_v
+if settle_v > v(vdd)/2 | abs(range_hi_v - v(range)) > v(vdd)/2
+  echo "Error: the phase generator is not in its finished state"
+end
+let offset_mv = 1000*abs(v(outp)-v(outn))
+print offset_mv
+
+ac lin 1 1k 1k
+let signal_gain = abs(v(outp)-v(outn))
+set signal_plot = $curplot
+alterparam sig_ac = 0
+alterparam supply_ac = 1
+reset
+ac lin 1 1k 1k
+let supply_gain = abs(v(outp)-v(outn))
+let psrr_db = db({$signal_plot}.signal_gain/supply_gain)
+print psrr_db
+.endc
+.end

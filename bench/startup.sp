@@ -1,0 +1,44 @@
+startup: from the supply and microphone bias ramps to a settled output, clock running, reset released at 20 us, 0.75 ms
+.param vdd=1.2 vmic=3.3
+* The kit's cells need trtol=1 to pass a falling clock edge, and a charge tolerance of 1 pC keeps
+* the steps at each edge to about 200 instead of 1100.
+.options trtol=1 chgtol=1e-12
+
+.include ../spice/preamp.sp
+
+* RAMPED SUPPLIES AND BIAS
+vdd_source vdd 0 pwl(0 0 10u {vdd})
+vmic_source vmic 0 pwl(0 0 100u {vmic})
+ibias_sink ibias 0 pwl(0 0 10u 1u)
+rbias_out ibias 0 1g
+cbias_out ibias 0 1p
+
+* LOGIC INPUTS, 1 KOHM SOURCE, 5 NS EDGES
+vclock clock_drive 0 pulse(0 {vdd} 3.5714u 5n 5n 3.5664u 7.1429u)
+rclock clock_drive clk 1k
+vreset reset_drive 0 pwl(0 0 20u 0 20.005u {vdd})
+rreset reset_drive rst_n 1k
+vrange range_drive 0 {vdd}
+rrange range_drive range 1k
+vtrim2 trim2_drive 0 {vdd}
+rtrim2 trim2_drive trim2 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+
+* MICROPHONE, DUMMY AND LOAD
+cmic micp 0 2p
+cdummy micn 0 2p
+xdut vdd 0 vmic micp micn outp outn ibias clk rst_n range trim2 trim1 trim0 preamp
+cload_p outp 0 2p
+cload_n outn 0 2p
+
+.control
+save outp outn
+tran 100n 0.75m 0 100n
+let vdiff = v(outp)-v(outn)
+let vcm = (v(outp)+v(outn))/2
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt vdiff vcm
+.endc
+.end
