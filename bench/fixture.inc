@@ -1,6 +1,6 @@
 * Defaults for running a deck by hand; the sign-off header's own .param lines come later and win.
 .param vdd=1.2 vmic=3.3 range=1 code=4 clock_low=0 clock_high=0 sig_ac=1 sig_amp=0 sig_freq=1k supply_ac=0
-.param hold_ac=1 hold_tran=0 hold_inductance=1e22
+.param hold_ac=1 hold_tran=0 hold_inductance=1e22 hold_bypass=1e30
 
 .include ../spice/preamp.sp
 
@@ -36,33 +36,42 @@ cdummy micn 0 2p
 * Newton cannot find a node tied by 1e-15 S, and the true level of such a node is set by leakage
 * over minutes. Each pseudo-resistor therefore gets a path that holds both ends together in the
 * operating point, as the settle switches leave them. AC runs use 1e22 H (open above 1 uHz);
-* transients use a switch that opens 1 ns after the start, because 1e22 H breaks their matrix.
+* transients use a switch that opens 1 ns after the start, because 1e22 H breaks their matrix,
+* and there 1 Ohm across each inductor keeps its far node from floating.
 * Leakage offsets are judged apart, in the leakage bench.
 .model holder sw vt=0.5 vh=0.1 ron=1 roff=1e20
 vhold_ac hold_ac_control 0 {hold_ac}
 vhold_tran hold_tran_control 0 pulse({hold_tran} 0 1n 1n 1n 1 2)
 lhold_fp outn hold_fp {hold_inductance}
+rhold_fp outn hold_fp {hold_bypass}
 shold_fp hold_fp xdut.xcore.inp hold_ac_control 0 holder
 stran_fp outn xdut.xcore.inp hold_tran_control 0 holder
 lhold_fn outp hold_fn {hold_inductance}
+rhold_fn outp hold_fn {hold_bypass}
 shold_fn hold_fn xdut.xcore.inn hold_ac_control 0 holder
 stran_fn outp xdut.xcore.inn hold_tran_control 0 holder
 lhold_np xdut.xcore.bnp hold_np {hold_inductance}
+rhold_np xdut.xcore.bnp hold_np {hold_bypass}
 shold_np hold_np xdut.xcore.gnp hold_ac_control 0 holder
 stran_np xdut.xcore.bnp xdut.xcore.gnp hold_tran_control 0 holder
 lhold_nn xdut.xcore.bnn hold_nn {hold_inductance}
+rhold_nn xdut.xcore.bnn hold_nn {hold_bypass}
 shold_nn hold_nn xdut.xcore.gnn hold_ac_control 0 holder
 stran_nn xdut.xcore.bnn xdut.xcore.gnn hold_tran_control 0 holder
 lhold_pp xdut.xcore.bpp hold_pp {hold_inductance}
+rhold_pp xdut.xcore.bpp hold_pp {hold_bypass}
 shold_pp hold_pp xdut.xcore.gpp hold_ac_control 0 holder
 stran_pp xdut.xcore.bpp xdut.xcore.gpp hold_tran_control 0 holder
 lhold_pn xdut.xcore.bpn hold_pn {hold_inductance}
+rhold_pn xdut.xcore.bpn hold_pn {hold_bypass}
 shold_pn hold_pn xdut.xcore.gpn hold_ac_control 0 holder
 stran_pn xdut.xcore.bpn xdut.xcore.gpn hold_tran_control 0 holder
 lhold_bp vmic hold_bp {hold_inductance}
+rhold_bp vmic hold_bp {hold_bypass}
 shold_bp hold_bp micp hold_ac_control 0 holder
 stran_bp vmic micp hold_tran_control 0 holder
 lhold_bn vmic hold_bn {hold_inductance}
+rhold_bn vmic hold_bn {hold_bypass}
 shold_bn hold_bn micn hold_ac_control 0 holder
 stran_bn vmic micn hold_tran_control 0 holder
 .nodeset v(xdut.xcore.xres.settle_hv)=0 v(xdut.xcore.xres.settle_hv_b)={vmic} v(xdut.xcore.xres.settle_b)={vdd}

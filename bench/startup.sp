@@ -1,8 +1,8 @@
 startup: from the supply and microphone bias ramps to a settled output, clock running, reset released at 20 us, 0.75 ms
 .param vdd=1.2 vmic=3.3
-* The kit's cells need trtol=1 to pass a falling clock edge, and a charge tolerance of 1 pC keeps
-* the steps at each edge to about 200 instead of 1100.
-.options trtol=1 chgtol=1e-12
+* With gear and the default tolerances the kit's cells stop ngspice at a falling clock edge.
+* Trapezoidal steps with trtol=1 and a charge tolerance of 1 pC pass every edge in about 200 steps.
+.options method=trap trtol=1 chgtol=1e-12
 
 .include ../spice/preamp.sp
 

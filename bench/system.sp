@@ -2,9 +2,9 @@ system: whole circuit with the clock running, trim search, then 0.35 ms of a 1 k
 .include fixture.inc
 xdut vdd 0 vmic micp micn outp outn ibias clk rst_n range trim2 trim1 trim0 preamp
 .param clock_high=1 sig_amp=10m
-* The kit's cells need trtol=1 to pass a falling clock edge, and a charge tolerance of 1 pC keeps
-* the steps at each edge to about 200 instead of 1100.
-.options trtol=1 chgtol=1e-12
+* With gear and the default tolerances the kit's cells stop ngspice at a falling clock edge.
+* Trapezoidal steps with trtol=1 and a charge tolerance of 1 pC pass every edge in about 200 steps.
+.options method=trap trtol=1 chgtol=1e-12
 
 .control
 * TRIM SEARCH, HIGH RANGE
@@ -28,6 +28,7 @@ alterparam code = $best_code
 alterparam hold_ac = 0
 alterparam hold_tran = 1
 alterparam hold_inductance = 1
+alterparam hold_bypass = 1
 
 * TONE IN EACH RANGE
 * A millisecond of the whole circuit costs about 45 minutes of CPU, so each range runs 0.35 ms

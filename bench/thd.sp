@@ -19,6 +19,7 @@ alterparam sig_amp = $&amplitude
 alterparam hold_ac = 0
 alterparam hold_tran = 1
 alterparam hold_inductance = 1
+alterparam hold_bypass = 1
 reset
 
 tran 2u 3m 0 2u

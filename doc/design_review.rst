@@ -36,8 +36,10 @@ marked *later* name a run that comes with corners, mismatch or layout.
      - Benches that hold the clock never leave settle, and ``range_hi`` never follows
        ``range``.
      - serious
-     - Held-clock decks place the flip-flops in their finished state with ``.nodeset`` and
-       stop with an error unless ``settle`` is low and ``range_hi`` equals ``range``.
+     - Every deck that starts settled places the registers in their finished state with
+       ``.nodeset`` and a 1 kOhm keeper on each register's slave node (the nodeset alone did
+       not survive gmin stepping), and stops with an error unless ``settle`` is low and
+       ``range_hi`` equals ``range``.
      - Every held-clock deck; ``system`` checks both levels through each transient.
    * - 4
      - Two switches per rail in the stack eat the headroom at slow_cold and fast_hot.
@@ -59,7 +61,8 @@ marked *later* name a run that comes with corners, mismatch or layout.
      - Whole-circuit transients cost far more than planned, and stop without a maximum step.
      - serious
      - Only ``supply``, ``ripple``, ``system`` and ``startup`` run the clock, each with a
-       100 ns maximum step; the settle counter stops clocking when done.
+       100 ns maximum step; the settle counter stops clocking when done. Measured at about
+       25 CPU minutes per simulated millisecond, so these decks are shorter than planned.
      - CI wall time printed by ``.ci/run``; CPU time per simulated millisecond in the README.
    * - 8
      - A high-pass sweep from 1 mHz lies above the corner at -40 C.
@@ -74,8 +77,8 @@ marked *later* name a run that comes with corners, mismatch or layout.
    * - 10
      - ``system`` ended inside the settle release.
      - serious
-     - ``system`` starts with settle finished and runs 1.5 ms a range, measuring the last
-       whole period.
+     - ``system`` starts with settle finished and fits the 1 kHz tone from 50 us to 0.35 ms
+       in each range, far from any settle release.
      - ``system`` at every corner.
    * - 11
      - The C_G paths and parked devices load the input node more than planned.

@@ -10,7 +10,7 @@ phasegen: $(PHASEGEN_BUILD)/phasegen.sp $(PHASEGEN_BUILD)/finished.nodeset
 # Yosys' abc hangs with a long TMPDIR.
 $(PHASEGEN_BUILD)/phasegen.json: rtl/phasegen.sv rtl/synth.tcl
 	mkdir -p $(PHASEGEN_BUILD)
-	TMPDIR=/tmp yosys -q -l $(PHASEGEN_BUILD)/synth.log -c rtl/synth.tcl
+	PHASEGEN_BUILD=$(PHASEGEN_BUILD) TMPDIR=/tmp yosys -q -l $(PHASEGEN_BUILD)/synth.log -c rtl/synth.tcl
 
 $(PHASEGEN_BUILD)/phasegen.sp $(PHASEGEN_BUILD)/finished.nodeset &: $(PHASEGEN_BUILD)/phasegen.json rtl/export_spice.py
 	python3 rtl/export_spice.py $< \

@@ -61,6 +61,14 @@ xbias ibias ibias vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=
 xbn_src vbn ibias vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xbn vbn vbn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* BIAS LINE DECOUPLING
+* Each path swap kicks the tail and cascode nodes, and through the tails' overlap capacitance
+* the bias lines. MIM decoupling holds the lines against the kick.
+xdec_p vdd ibias cap_cmim w=36.5u l=36.5u
+xdec_n vbn vss cap_cmim w=36.5u l=36.5u
+xdec_cn vbcn vss cap_cmim w=18.3u l=18.3u
+xdec_cp vdd vbcp cap_cmim w=18.3u l=18.3u
+
 * CASCODE BIAS FROM THE TAIL NODES
 * The cascode gates follow the tail nodes, so the input devices keep their drain-source
 * voltage wherever the level shifters put the gates.
