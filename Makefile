@@ -8,7 +8,12 @@ all: views typical
 
 include rtl/rules.mk
 
-views: phasegen
+views: phasegen build/bench/edges.inc
+
+# Breakpoints for the clocked benches, up to the longest of them.
+build/bench/edges.inc: bench/edges.py
+	mkdir -p build/bench
+	$(PYTHON) bench/edges.py --stop 6e-4 $@
 
 # TYPICAL CORNER
 # Each bench once at tt; only the figure lines of its output are kept.

@@ -1,8 +1,9 @@
-startup: from the supply and microphone bias ramps to a settled output, clock running, reset released at 20 us, 0.75 ms
+startup: from the supply and microphone bias ramps to a settled output, clock running, reset released at 20 us, 0.55 ms
 .param vdd=1.2 vmic=3.3
-* With gear and the default tolerances the kit's cells stop ngspice at a falling clock edge.
-* Trapezoidal steps with trtol=1 and a charge tolerance of 1 pC pass every edge in about 200 steps.
-.options method=trap trtol=1 chgtol=1e-12
+* Gear at reltol=1e-3 with 100 ps steps forced around every clock edge is the setting under which
+* the kit's cells pass each edge and keep their order; looser steps skip the delay line.
+.options reltol=1e-3
+.include ../build/bench/edges.inc
 
 .include ../spice/preamp.sp
 
@@ -34,7 +35,7 @@ cload_n outn 0 2p
 
 .control
 save outp outn
-tran 100n 0.75m 0 100n
+tran 100n 0.55m 0 100n
 let vdiff = v(outp)-v(outn)
 let vcm = (v(outp)+v(outn))/2
 set wr_singlescale

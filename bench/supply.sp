@@ -2,9 +2,10 @@ supply: supply current with the clock running and settle finished, and the parke
 .include fixture.inc
 xdut vdd 0 vmic micp micn outp outn ibias clk rst_n range trim2 trim1 trim0 preamp
 .param clock_high=1 hold_ac=0 hold_tran=1 hold_inductance=1 hold_bypass=1
-* With gear and the default tolerances the kit's cells stop ngspice at a falling clock edge.
-* Trapezoidal steps with trtol=1 and a charge tolerance of 1 pC pass every edge in about 200 steps.
-.options method=trap trtol=1 chgtol=1e-12
+* Gear at reltol=1e-3 with 100 ps steps forced around every clock edge is the setting under which
+* the kit's cells pass each edge and keep their order; looser steps skip the delay line.
+.options reltol=1e-3
+.include ../build/bench/edges.inc
 
 .control
 save i(vdd_source) i(vmic_source) xdut.xcore.gnp xdut.xcore.gnn xdut.xcore.gpp xdut.xcore.gpn

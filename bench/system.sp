@@ -1,10 +1,11 @@
-system: whole circuit with the clock running, trim search, then 0.35 ms of a 1 kHz tone in each range
+system: whole circuit with the clock running, trim search, then 0.25 ms of a 1 kHz tone in each range
 .include fixture.inc
 xdut vdd 0 vmic micp micn outp outn ibias clk rst_n range trim2 trim1 trim0 preamp
 .param clock_high=1 sig_amp=10m
-* With gear and the default tolerances the kit's cells stop ngspice at a falling clock edge.
-* Trapezoidal steps with trtol=1 and a charge tolerance of 1 pC pass every edge in about 200 steps.
-.options method=trap trtol=1 chgtol=1e-12
+* Gear at reltol=1e-3 with 100 ps steps forced around every clock edge is the setting under which
+* the kit's cells pass each edge and keep their order; looser steps skip the delay line.
+.options reltol=1e-3
+.include ../build/bench/edges.inc
 
 .control
 * TRIM SEARCH, HIGH RANGE
@@ -31,24 +32,24 @@ alterparam hold_inductance = 1
 alterparam hold_bypass = 1
 
 * TONE IN EACH RANGE
-* A millisecond of the whole circuit costs about 45 minutes of CPU, so each range runs 0.35 ms
-* and the post script fits the tone from 50 us on.
+* Each clock edge costs 10 to 20 s of CPU, so each range runs 0.25 ms and the post script fits
+* the tone by least squares from 50 us on.
 set wr_singlescale
 set wr_vecnames
 foreach level 1 0
   alterparam range = $level
   reset
   save outp outn xdut.settle xdut.range_hi
-  tran 100n 0.35m 0 100n
+  tran 100n 0.25m 0 100n
   let vdiff = v(outp)-v(outn)
   if $level = 1
     wrdata system_high.txt vdiff
   else
     wrdata system_low.txt vdiff
   end
-  meas tran settle_max max v(xdut.settle) from=0 to=0.35m
-  meas tran range_hi_min min v(xdut.range_hi) from=0 to=0.35m
-  meas tran range_hi_max max v(xdut.range_hi) from=0 to=0.35m
+  meas tran settle_max max v(xdut.settle) from=0 to=0.25m
+  meas tran range_hi_min min v(xdut.range_hi) from=0 to=0.25m
+  meas tran range_hi_max max v(xdut.range_hi) from=0 to=0.25m
   if settle_max > 0.5 | range_hi_max - range_hi_min > 0.5
     echo "Error: settle or range_hi moved during the tone"
   end
