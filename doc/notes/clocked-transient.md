@@ -2,21 +2,22 @@
 
 ## What failed
 Every transient with the 140 kHz clock running stopped with "timestep too small" at the first or
-second falling clock edge, at the default tolerances and with gear, with trapezoidal steps, with
-a 10 ns maximum step and with the clock driven straight from its source. A chain of 20
-`sg13g2_dlygate4sd3_1` alone did the same. With `trtol=1` the runs passed but took about 1100
-steps at each clock edge, some 6 s of CPU per simulated microsecond for the whole circuit, so the
-planned 1.5 ms a range of the `system` bench would have needed hours at each corner.
+second clock edge, at the default tolerances with gear, with trapezoidal steps, with a 10 ns
+maximum step and with the clock driven straight from its source. A chain of ten or more
+`sg13g2_dlygate4sd3_1` alone did the same. Trapezoidal steps with `trtol=1` and a 1 pC charge
+tolerance passed most edges, but the phase generator alone then switched all twelve outputs
+within 10 ps of each other, lost its settle count and drew the wrong current, because the steps
+jumped over the delay line.
 
 ## Cause
-The charge-based truncation error of the kit's PSP devices at each switching event, with the
-default charge tolerance of 10 fC, drives the step to femtoseconds at the delay line's edges.
-Gear steps then fail to converge at a falling edge.
+The step control of ngspice cannot follow the delay line's internal edges from a 100 ns maximum
+step, and the Newton iterations at a step that lands in the middle of them do not converge.
 
 ## Fix
-The clocked decks (`supply`, `ripple`, `system`, `startup`) set `method=trap trtol=1
-chgtol=1e-12`, which passes every edge in about 200 steps, about 1.5 s of CPU per simulated
-microsecond at tt. The held-clock decks keep gear and the default tolerances. The clocked benches
-are shorter than planned so that CI stays within its time: `system` runs 0.35 ms a range and fits
-the 1 kHz tone by least squares from 50 us on, `supply` averages 5 clock periods, `ripple` runs 4
-periods, and `startup` runs 0.75 ms.
+The clocked decks (`supply`, `ripple`, `system`, `startup`) run gear at `reltol=1e-3` and include
+`build/bench/edges.inc`, a source with no signal whose PWL corners force 100 ps steps from 1 ns
+before to 20 ns after every clock edge. Run on the phase generator alone, this setting kept the
+order and the 1.2 ns spacing of the phases. Each edge then costs 10 to 20 s of CPU for the whole
+circuit, so the clocked benches are shorter than first planned: `system` runs 0.25 ms a range and
+fits the 1 kHz tone by least squares from 50 us on, `supply` averages 5 clock periods, `ripple`
+runs 3.5 periods and `startup` 0.55 ms.
