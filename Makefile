@@ -1,5 +1,5 @@
 CONFIG := signoff/preamp.toml
-BENCHES := supply gain noise thd highpass psrr cmfb_loop diff_loop ripple system startup
+BENCHES := supply gain noise thd highpass psrr cmfb_loop diff_loop cmfb_sweep leakage ripple system startup
 PYTHON ?= python3
 
 .PHONY: all views typical check signoff test pending clean
@@ -16,12 +16,12 @@ build/bench/edges.inc: bench/edges.py
 	$(PYTHON) bench/edges.py --stop 6e-4 $@
 
 # TYPICAL CORNER
-# Each bench once at tt; only the figure lines of its output are kept.
+# Each bench once at tt, mismatch samples left out; the figures and row verdicts are kept.
 typical: views
 	@mkdir -p build/typical
 	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt > build/typical/$$bench.log 2>&1 || { cat build/typical/$$bench.log; exit 1; }; \
-	  grep -E '^[[:space:]]*[A-Za-z_][A-Za-z0-9_]*[[:space:]]+=[[:space:]]+[-+0-9.]' build/typical/$$bench.log | sed "s/^[[:space:]]*/$$bench./"; \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/typical/$$bench > build/typical/$$bench.log 2>&1; \
+	  grep -E "^($$bench |row )" build/typical/$$bench.log || { cat build/typical/$$bench.log; exit 1; }; \
 	done
 
 # SIGN-OFF AND TESTS
