@@ -77,7 +77,7 @@ marked *later* name a run that comes with corners, mismatch or layout.
    * - 10
      - ``system`` ended inside the settle release.
      - serious
-     - ``system`` starts with settle finished and fits the 1 kHz tone from 50 us to 0.35 ms
+     - ``system`` starts with settle finished and fits the 1 kHz tone from 50 us to 0.25 ms
        in each range, far from any settle release.
      - ``system`` at every corner.
    * - 11

@@ -13,26 +13,29 @@ A switched-bias preamplifier for a MEMS microphone on IHP SG13G2, for an always-
 
 ## Results
 
-Typical corner (tt, 1.2 V, 27 C), schematic with estimated wire loads, from `signoff sim signoff/preamp.toml BENCH --corner tt` on the committed tree. The whole sign-off over the three corners and the mismatch samples is `make check`; its open items are in `signoff/pending`.
+Schematic with estimated wire loads, from `signoff sim signoff/preamp.toml BENCH --corner CORNER` runs on this tree (2026-12-23). Mismatch rows take the 20 fixed-seed samples of `signoff`. Items that are not met, or that give no value at a corner, stand in `signoff/pending` with their reason.
 
-| Row | Limit | tt | Bench |
-|---|---|---|---|
-| Supply current, clock running | at most 20 uA | 8.94 uA | `supply` |
-| Gain at 1 kHz, high range, after trim | 9.1 to 10.1 dB | 9.57 dB (code 3) | `gain` |
-| Gain at 1 kHz, low range, same code | -0.5 to 0.5 dB | 0.13 dB | `gain` |
-| Input-referred noise, A-weighted | at most 20 uVrms (stretch 12) | 16.3 uVrms | `noise` |
-| THD at 250 mVrms, 1 kHz, high range | at most 1 % | 0.13 % at 249.7 mVrms | `thd` |
-| High-pass corner, high / low range, -40 to 85 C | at most 10 Hz | 0.41 / 0.15 Hz at 85 C | `highpass` |
-| Supply rejection at 1 kHz, 20 mismatch samples | at least 50 dB | 54.1 dB worst | `psrr` |
-| Output offset, 20 mismatch samples | at most 30 mV | 19.0 mV worst | `psrr` |
-| CMFB loop phase margin, both ranges | at least 55 deg | 98.8 deg | `cmfb_loop` |
-| Differential loop phase margin, both ranges | at least 55 deg | 88.7 deg | `diff_loop` |
-| CMFB sensed error at +/-0.25 V per side | at most 10 mV | 6.3 mV | `cmfb_sweep` |
-| Parked gate-to-bulk margin into accumulation | at least 0 mV | -593 mV | `supply` |
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Supply current at 1.2 V, 27 C, clock running | at most 20 uA | 8.93 uA | 7.85 uA | no operating point |
+| Gain at 1 kHz, high range, after trim | 9.1 to 10.1 dB | 9.57 dB (code 3) | 9.63 dB | no operating point |
+| Gain at 1 kHz, low range, same code | -0.5 to 0.5 dB | 0.13 dB | 0.18 dB | no operating point |
+| Input-referred noise, A-weighted, high range | at most 20 uVrms | 16.1 uVrms | 10.7 uVrms | no operating point |
+| THD at 250 mVrms, 1 kHz, high range | at most 1 % | 0.10 % | 0.97 % | no operating point |
+| High-pass corner, high / low range, worst of -40, 27, 85 C | at most 10 Hz | 0.41 / 0.15 Hz | 0.18 / 0.065 Hz | no operating point at 27 and 85 C |
+| Supply rejection at 1 kHz, worst sample | at least 50 dB | 53.8 dB | 42.4 dB | no operating point |
+| Output offset, worst sample | at most 30 mV | 25.2 mV | 24.7 mV | no operating point |
+| CMFB loop phase margin, both ranges | at least 55 deg | 103.6 deg | loop gain below 1 | no operating point |
+| Differential loop phase margin, both ranges | at least 55 deg | 88.6 deg | 88.8 deg | no operating point |
+| Whole circuit, worst 1 kHz gain error of both ranges | at most 0.5 dB | 0.13 dB (9.57 and 0.13 dB, clock running) | high range 9.63 dB (low range not finished in the run) | no operating point |
+| Start-up to a settled output | at most 1000 us | 101.6 us | stops at the first clock edge | 100.0 us |
+| CMFB sensed error at +/-0.25 V per side | at most 10 mV | 6.3 mV | 6.5 mV | 5.3 mV |
+| Gate node offset from leakage, 85 C | at most 20 mV | 2.6 mV | 4.5 mV | 1.4 mV |
+| Parked gate-to-bulk margin into accumulation | at least 0 mV | -593 mV | -595 mV | -601 mV |
 
-The noise figure is an estimate from `.noise` with path L held on. PSP does not model the flicker-noise reset that the switching relies on, so the figure takes no credit for it.
+The noise figure is an estimate from `.noise` with path L held on. PSP does not model the flicker-noise reset that the switching relies on, so the figure takes no credit for it. The stretch row of 12 uVrms at tt is not met (16.1 uVrms). The other stretch row, output ripple over 20 mismatch samples, is run by `make check` and CI; no figure of it is recorded here.
 
-A whole-circuit transient with the clock running costs about 0.9 to 1.5 s of CPU per simulated microsecond on this machine (the `system` bench at tt: 0.35 ms of the high range in about 5 minutes), so the clocked benches are shorter than first planned (`doc/notes/clocked-transient.md`).
+A whole-circuit transient with the clock running costs 10 to 20 s of CPU at each clock edge, about 77 CPU minutes per simulated millisecond (the `system` log at tt: 1152 s of analysis for the 0.25 ms of the low range), so the clocked benches are shorter than first planned (`doc/notes/clocked-transient.md`). The corner results show where the first cut stands: the gate bias of the input devices does not track process and temperature yet (`doc/notes/gate-bias-tracking.md`), and the held-clock benches find no operating point at fast_hot (`doc/notes/fast-hot-operating-point.md`).
 
 ## Use
 
@@ -51,7 +54,7 @@ The project needs the sign-off command `signoff` on the PATH, with ngspice 45, Y
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top level `preamp.sp` |
 | `rtl/` | the phase generator and its synthesis to a netlist of kit cells |
-| `bench/` | ngspice decks, one a figure group, and the measurement script |
+| `bench/` | ngspice decks, one a figure group, the measurement script and the clock-edge source |
 | `signoff/` | the configuration, the locked limits and the open items |
 | `doc/` | the design review and the design notes |
 | `tests/` | the project's own tests, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
