@@ -27,7 +27,7 @@ Schematic with estimated wire loads, from `signoff sim signoff/preamp.toml BENCH
 | Output offset, worst sample | at most 30 mV | 25.2 mV | 24.7 mV | no operating point |
 | CMFB loop phase margin, both ranges | at least 55 deg | 103.6 deg | loop gain below 1 | no operating point |
 | Differential loop phase margin, both ranges | at least 55 deg | 88.6 deg | 88.8 deg | no operating point |
-| Whole circuit, worst 1 kHz gain error of both ranges | at most 0.5 dB | 0.13 dB (9.57 and 0.13 dB, clock running) | high range 9.63 dB (low range not finished in the run) | no operating point |
+| Whole circuit, worst 1 kHz gain error of both ranges | at most 0.5 dB | 0.13 dB (9.57 and 0.13 dB, clock running) | 0.18 dB (9.63 and 0.18 dB) | no operating point |
 | Start-up to a settled output | at most 1000 us | 101.6 us | stops at the first clock edge | 100.0 us |
 | CMFB sensed error at +/-0.25 V per side | at most 10 mV | 6.3 mV | 6.5 mV | 5.3 mV |
 | Gate node offset from leakage, 85 C | at most 20 mV | 2.6 mV | 4.5 mV | 1.4 mV |
