@@ -1,7 +1,7 @@
 startup: from the supply and microphone bias ramps to a settled output, clock running, reset released at 20 us, 0.55 ms
 .param vdd=1.2 vmic=3.3
-* Gear at reltol=1e-3 with 100 ps steps forced around every clock edge is the setting under which
-* the kit's cells pass each edge and keep their order; looser steps skip the delay line.
+* Gear at reltol=1e-3 with 100 ps steps forced around every clock edge passes the kit's cells'
+* edges; trapezoidal steps with a loose trtol skipped the delay line.
 .options reltol=1e-3
 .include ../build/bench/edges.inc
 

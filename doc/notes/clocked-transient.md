@@ -16,8 +16,9 @@ step, and the Newton iterations at a step that lands in the middle of them do no
 ## Fix
 The clocked decks (`supply`, `ripple`, `system`, `startup`) run gear at `reltol=1e-3` and include
 `build/bench/edges.inc`, a source with no signal whose PWL corners force 100 ps steps from 1 ns
-before to 20 ns after every clock edge. Run on the phase generator alone, this setting kept the
-order and the 1.2 ns spacing of the phases. Each edge then costs 10 to 20 s of CPU for the whole
-circuit, so the clocked benches are shorter than first planned: `system` runs 0.25 ms a range and
+before to 20 ns after every clock edge. On the phase generator alone, the same setting with 50 ps
+steps kept the order and the 1.2 ns spacing of the phases; the 100 ps steps of the benches were
+not checked against it. Each edge then costs 10 to 20 s of CPU for the whole circuit (about 77
+CPU minutes per simulated millisecond), so the clocked benches are shorter than first planned: `system` runs 0.25 ms a range and
 fits the 1 kHz tone by least squares from 50 us on, `supply` averages 5 clock periods, `ripple`
 runs 3.5 periods and `startup` 0.55 ms.
