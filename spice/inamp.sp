@@ -63,7 +63,7 @@ xbn vbn vbn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * BIAS LINE DECOUPLING
 * Each path swap kicks the tail and cascode nodes, and through the tails' overlap capacitance
-* the bias lines. MIM decoupling holds the lines against the kick.
+* the bias lines; its size is a first guess, not yet set from a kick measurement.
 xdec_p vdd ibias cap_cmim w=36.5u l=36.5u
 xdec_n vbn vss cap_cmim w=36.5u l=36.5u
 xdec_cn vbcn vss cap_cmim w=18.3u l=18.3u
