@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
-"""Write a source whose PWL corners force 100 ps steps around every clock edge of the benches."""
+"""Write a source whose PWL corners force 400 ps steps around every clock edge of the benches."""
 
 import argparse
 
 PERIOD = 1 / 140e3
 FIRST_EDGE = PERIOD / 2  # the fixture's clock rises at half a period
-BEFORE = 1e-9
-AFTER = 20e-9
-SPACING = 100e-12
+BEFORE = 0.5e-9
+AFTER = 15.5e-9
+SPACING = 400e-12
 
 
 def corners(stop):

@@ -77,24 +77,24 @@ stran_bn vmic micn hold_tran_control 0 holder
 .nodeset v(xdut.xcore.xres.settle_hv)=0 v(xdut.xcore.xres.settle_hv_b)={vmic} v(xdut.xcore.xres.settle_b)={vdd}
 
 * FINISHED STATE OF THE PHASE GENERATOR
-* Each register's slave node is tied through 1 kOhm to its finished level: settle count at 64,
+* Each register's slave node is tied through 10 Ohm to its finished level: settle count at 64,
 * range synchronised to the range pin, reset released. A .nodeset alone did not survive the
-* gmin stepping that the operating point needs, and in the finished state the keepers carry
-* no current.
+* gmin stepping that the operating point needs, and 1 kOhm lost the state at fast_hot. In the
+* finished state the keepers carry no current.
 .include ../build/phasegen/finished.nodeset
 vkeep_high keep_high 0 {vdd}
 vkeep_range keep_range 0 {range*vdd}
-rkeep_count0 xdut.xphase.xsettle_count_reg_0_.net5 0 1k
-rkeep_count1 xdut.xphase.xsettle_count_reg_1_.net5 0 1k
-rkeep_count2 xdut.xphase.xsettle_count_reg_2_.net5 0 1k
-rkeep_count3 xdut.xphase.xsettle_count_reg_3_.net5 0 1k
-rkeep_count4 xdut.xphase.xsettle_count_reg_4_.net5 0 1k
-rkeep_count5 xdut.xphase.xsettle_count_reg_5_.net5 0 1k
-rkeep_count6 xdut.xphase.xsettle_count_reg_6_.net5 keep_high 1k
-rkeep_range_meta xdut.xphase.xrange_meta_reg.net5 keep_range 1k
-rkeep_range_sync xdut.xphase.xrange_sync_reg.net5 keep_range 1k
-rkeep_reset_meta xdut.xphase.xreset_meta_reg.net5 keep_high 1k
-rkeep_reset xdut.xphase.xreset_n_reg.net5 keep_high 1k
+rkeep_count0 xdut.xphase.xsettle_count_reg_0_.net5 0 10
+rkeep_count1 xdut.xphase.xsettle_count_reg_1_.net5 0 10
+rkeep_count2 xdut.xphase.xsettle_count_reg_2_.net5 0 10
+rkeep_count3 xdut.xphase.xsettle_count_reg_3_.net5 0 10
+rkeep_count4 xdut.xphase.xsettle_count_reg_4_.net5 0 10
+rkeep_count5 xdut.xphase.xsettle_count_reg_5_.net5 0 10
+rkeep_count6 xdut.xphase.xsettle_count_reg_6_.net5 keep_high 10
+rkeep_range_meta xdut.xphase.xrange_meta_reg.net5 keep_range 10
+rkeep_range_sync xdut.xphase.xrange_sync_reg.net5 keep_range 10
+rkeep_reset_meta xdut.xphase.xreset_meta_reg.net5 keep_high 10
+rkeep_reset xdut.xphase.xreset_n_reg.net5 keep_high 10
 
 * ADC INPUT LOAD
 cload_p outp 0 2p

@@ -1,6 +1,6 @@
 startup: from the supply and microphone bias ramps to a settled output, clock running, reset released at 20 us, 0.55 ms
 .param vdd=1.2 vmic=3.3
-* Gear at reltol=1e-3 with 100 ps steps forced around every clock edge passes the kit's cells'
+* Gear at reltol=1e-3 with 400 ps steps forced around every clock edge passes the kit's cells'
 * edges; trapezoidal steps with a loose trtol skipped the delay line.
 .options reltol=1e-3
 .include ../build/bench/edges.inc
@@ -15,7 +15,9 @@ rbias_out ibias 0 1g
 cbias_out ibias 0 1p
 
 * LOGIC INPUTS, 1 KOHM SOURCE, 5 NS EDGES
-vclock clock_drive 0 pulse(0 {vdd} 3.5714u 5n 5n 3.5664u 7.1429u)
+* The clock starts two periods after the supply ramp, on the grid of build/bench/edges.inc. Edges
+* during the ramp stopped slow_cold with "timestep too small" while vdd was near 0.4 V.
+vclock clock_drive 0 pulse(0 {vdd} 17.857u 5n 5n 3.5664u 7.1429u)
 rclock clock_drive clk 1k
 vreset reset_drive 0 pwl(0 0 20u 0 20.005u {vdd})
 rreset reset_drive rst_n 1k

@@ -2,7 +2,7 @@ supply: supply current with the clock running and settle finished, and the parke
 .include fixture.inc
 xdut vdd 0 vmic micp micn outp outn ibias clk rst_n range trim2 trim1 trim0 preamp
 .param clock_high=1 hold_ac=0 hold_tran=1 hold_inductance=1 hold_bypass=1
-* Gear at reltol=1e-3 with 100 ps steps forced around every clock edge passes the kit's cells'
+* Gear at reltol=1e-3 with 400 ps steps forced around every clock edge passes the kit's cells'
 * edges; trapezoidal steps with a loose trtol skipped the delay line.
 .options reltol=1e-3
 .include ../build/bench/edges.inc

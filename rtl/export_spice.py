@@ -9,9 +9,10 @@ from pathlib import Path
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 
 # FLIP-FLOP AND CLOCK-GATE NODES
-# Level of each storage node with the clock held low, as a function of the
-# data input and the stored value, read from the kit's transistor netlists.
-# Ports are given through the nets that they connect to.
+# Level of each storage node with the clock held low and held high, as a
+# function of the data input and the stored value (the gate input and the
+# latched enable for the clock gate), read from the kit's transistor netlists.
+# The high tables hold only where the rising edge changed nothing.
 FLOP_NODES = {
     "clkneg": lambda d, q: 1,
     "clkpos": lambda d, q: 0,
@@ -22,6 +23,7 @@ FLOP_NODES = {
     "net2": lambda d, q: 1 - q,
     "net1": lambda d, q: 1 - q,
 }
+FLOP_NODES_HIGH = dict(FLOP_NODES, clkneg=lambda d, q: 0, clkpos=lambda d, q: 1)
 CLOCK_GATE_NODES = {
     "CLKB": lambda gate: 1,
     "CLKBB": lambda gate: 0,
@@ -29,6 +31,10 @@ CLOCK_GATE_NODES = {
     "int_GATE": lambda gate: gate,
     "net3": lambda gate: 1,
 }
+CLOCK_GATE_NODES_HIGH = dict(
+    CLOCK_GATE_NODES, CLKB=lambda gate: 0, CLKBB=lambda gate: 1, net3=lambda gate: 1 - gate
+)
+OUTPUT_PORT = "port:"
 FLOPS = {"sg13g2_dfrbpq_1", "sg13g2_dfrbpq_2", "sg13g2_dfrbp_1", "sg13g2_dfrbp_2"}
 CLOCK_GATES = {"sg13g2_lgcp_1"}
 
@@ -317,46 +323,89 @@ class LogicModel:
         self.evaluate(low)
 
 
+def finished_levels(netlist, functions, periods, level, clock):
+    """Levels of every inner net once reset and the settle count are done at
+    the given range level, with the clock held at the given level."""
+    model = LogicModel(netlist, functions)
+    for _ in range(3):
+        model.cycle(0, level)
+    for _ in range(periods):
+        model.cycle(1, level)
+    port = netlist.module["ports"]
+    settle = model.value(port["settle"]["bits"][0])
+    range_hi = model.value(port["range_hi"]["bits"][0])
+    if settle != 0 or range_hi != level:
+        fail(f"logic model not finished after {periods} periods at range={level}")
+
+    latched = {name: model.latches[name] for name in model.latches}
+    if clock:
+        data = {name: model.pin(name, "D") for name in model.flops}
+        model.evaluate({"clk": 1, "rst_n": 1, "range": level})
+        for name in model.flops:
+            if model.pin(name, "CLK") and data[name] != model.flops[name]:
+                fail(f"{name} would change on a held-high clock at range={level}")
+
+    # Every inner net is set as well. With the storage nodes alone, Newton
+    # failed from the all-zero start and source stepping then reset the
+    # flip-flops.
+    levels = {}
+    for bit, value in model.values.items():
+        if isinstance(bit, int) and netlist.net(bit) not in netlist.ports:
+            levels[netlist.net(bit)] = value
+    for name, port in netlist.module["ports"].items():
+        if port["direction"] == "output":
+            levels[OUTPUT_PORT + name] = model.value(port["bits"][0])
+    for name in model.flops:
+        cell = model.cells[name]
+        instance = netlist.instances[name]
+        d, q = model.pin(name, "D"), model.flops[name]
+        table = FLOP_NODES_HIGH if model.pin(name, "CLK") else FLOP_NODES
+        for node, function in table.items():
+            levels[f"{instance}.{node}"] = function(d, q)
+        levels[netlist.net(cell["connections"]["Q"][0])] = q
+        if "Q_N" in cell["connections"]:
+            levels[netlist.net(cell["connections"]["Q_N"][0])] = 1 - q
+    for name in model.latches:
+        cell = model.cells[name]
+        instance = netlist.instances[name]
+        if model.pin(name, "CLK"):
+            table, gate = CLOCK_GATE_NODES_HIGH, latched[name]
+        else:
+            table, gate = CLOCK_GATE_NODES, model.pin(name, "GATE")
+        for node, function in table.items():
+            levels[f"{instance}.{node}"] = function(gate)
+        levels[netlist.net(cell["connections"]["GCLK"][0])] = model.pin(name, "CLK") & gate
+    return levels
+
+
+def level_expression(values):
+    """Deck expression of a node's level from its four logic values, keyed by
+    (range, clock)."""
+    if len(set(values.values())) == 1:
+        return "{vdd}" if values[0, 0] else "0"
+    by_range = all(values[level, 0] == values[level, 1] for level in (0, 1))
+    by_clock = all(values[0, clock] == values[1, clock] for clock in (0, 1))
+    if by_range:
+        return "{range*vdd}" if values[1, 0] else "{(1-range)*vdd}"
+    if by_clock:
+        return "{clock_low*vdd}" if values[0, 1] else "{(1-clock_low)*vdd}"
+    factors = {0: "(1-{name})", 1: "{name}"}
+    terms = [
+        factors[level].format(name="range") + "*" + factors[clock].format(name="clock_low")
+        for (level, clock), value in sorted(values.items())
+        if value
+    ]
+    return "{vdd*(" + "+".join(terms) + ")}"
+
+
 def nodeset(netlist, functions, kit_spice, prefix, periods):
     """Run reset and the settle count in the logic model for both range
-    levels, then write the storage nodes of the clock-low state."""
-    states = {}
-    for level in (0, 1):
-        model = LogicModel(netlist, functions)
-        for _ in range(3):
-            model.cycle(0, level)
-        for _ in range(periods):
-            model.cycle(1, level)
-        port = netlist.module["ports"]
-        settle = model.value(port["settle"]["bits"][0])
-        range_hi = model.value(port["range_hi"]["bits"][0])
-        if settle != 0 or range_hi != level:
-            fail(f"logic model not finished after {periods} periods at range={level}")
-
-        # Every inner net is set as well. With the storage nodes alone, Newton
-        # failed from the all-zero start and source stepping then reset the
-        # flip-flops.
-        levels = {}
-        for bit, value in model.values.items():
-            if isinstance(bit, int) and netlist.net(bit) not in netlist.ports:
-                levels[netlist.net(bit)] = value
-        for name in model.flops:
-            cell = model.cells[name]
-            instance = netlist.instances[name]
-            d, q = model.pin(name, "D"), model.flops[name]
-            for node, function in FLOP_NODES.items():
-                levels[f"{instance}.{node}"] = function(d, q)
-            levels[netlist.net(cell["connections"]["Q"][0])] = q
-            if "Q_N" in cell["connections"]:
-                levels[netlist.net(cell["connections"]["Q_N"][0])] = 1 - q
-        for name in model.latches:
-            cell = model.cells[name]
-            instance = netlist.instances[name]
-            gate = model.pin(name, "GATE")
-            for node, function in CLOCK_GATE_NODES.items():
-                levels[f"{instance}.{node}"] = function(gate)
-            levels[netlist.net(cell["connections"]["GCLK"][0])] = 0
-        states[level] = levels
+    levels and both held clock levels, then write every inner node."""
+    states = {
+        (level, clock): finished_levels(netlist, functions, periods, level, clock)
+        for level in (0, 1)
+        for clock in (0, 1)
+    }
 
     for kind, nodes in ((FLOPS, FLOP_NODES), (CLOCK_GATES, CLOCK_GATE_NODES)):
         for cell in {c["type"] for c in netlist.module["cells"].values()} & kind:
@@ -366,18 +415,24 @@ def nodeset(netlist, functions, kit_spice, prefix, periods):
 
     lines = [
         "* Generated by rtl/export_spice.py: phasegen in its finished state.",
-        "* Reset released, settle count finished, clk held low, range_hi equal to",
-        "* the deck parameter range (0 or 1). Needs the parameters vdd and range.",
+        "* Reset released, settle count finished, range_hi equal to the deck",
+        "* parameter range and clk held at the deck parameter clock_low (each 0 or",
+        "* 1). Needs the parameters vdd, range and clock_low. Output ports are set",
+        "* at the nets of the same name in the instance above.",
     ]
-    for node in sorted(states[0]):
-        low, high = states[0][node], states[1][node]
-        if low == high:
-            level = "{vdd}" if low else "0"
-        elif high:
-            level = "{range*vdd}"
+    # The outputs are set at the parent's nets of the same name, because
+    # Newton diverged at fast_hot while they started at zero with the
+    # switches that they drive in the wrong state.
+    parent = prefix.rpartition(".")[0]
+    if not parent:
+        fail(f"--prefix {prefix} names no parent instance for the output ports")
+    for node in sorted(states[0, 0]):
+        values = {key: state[node] for key, state in states.items()}
+        if node.startswith(OUTPUT_PORT):
+            path = f"{parent}.{node[len(OUTPUT_PORT):]}"
         else:
-            level = "{(1-range)*vdd}"
-        lines.append(f".nodeset v({prefix}.{node})={level}")
+            path = f"{prefix}.{node}"
+        lines.append(f".nodeset v({path})={level_expression(values)}")
     return "\n".join(lines) + "\n"
 
 

@@ -18,22 +18,22 @@ def test_corners_bracket_each_edge():
     assert times == sorted(times)
     first_rise = 1 / 140e3 / 2
     first_fall = 1 / 140e3
-    # every edge gets corners from 1 ns before to 20 ns after, 100 ps apart
-    near_rise = [time for time in times if first_rise - 1.05e-9 <= time <= first_rise + 20.05e-9]
-    near_fall = [time for time in times if first_fall - 1.05e-9 <= time <= first_fall + 20.05e-9]
-    assert len(near_rise) == 211
-    assert len(near_fall) == 211
-    assert near_rise[0] == pytest.approx(first_rise - 1e-9)
-    assert near_rise[1] - near_rise[0] == pytest.approx(100e-12)
+    # every edge gets corners from 0.5 ns before to 15.5 ns after, 400 ps apart
+    near_rise = [time for time in times if first_rise - 0.55e-9 <= time <= first_rise + 15.55e-9]
+    near_fall = [time for time in times if first_fall - 0.55e-9 <= time <= first_fall + 15.55e-9]
+    assert len(near_rise) == 41
+    assert len(near_fall) == 41
+    assert near_rise[0] == pytest.approx(first_rise - 0.5e-9)
+    assert near_rise[1] - near_rise[0] == pytest.approx(400e-12)
     # no corner between edges, where the 100 ns maximum step is enough
-    assert not [time for time in times if first_rise + 21e-9 < time < first_fall - 2e-9]
+    assert not [time for time in times if first_rise + 16e-9 < time < first_fall - 1e-9]
 
 
 def test_stop_limits_the_edges():
     short = edges.corners(4e-6)
     longer = edges.corners(8e-6)
-    assert len(short) == 1 + 211
-    assert len(longer) == 1 + 2 * 211
+    assert len(short) == 1 + 41
+    assert len(longer) == 1 + 2 * 41
 
 
 def test_written_source(tmp_path):
