@@ -257,6 +257,8 @@ def measure_loop(args):
 def measure_settle(args):
     if not (args.diff > 0 and args.cm > 0):
         raise MeasureError("--diff and --cm must be positive")
+    if not args.cm_low < args.cm_high:
+        raise MeasureError("--cm-low must lie below --cm-high")
     data = read_table(args.file, "time", 3, min_rows=10)
     time, diff, common = data[:, 0], data[:, 1], data[:, 2]
     if not time[-1] > time[0]:
@@ -268,6 +270,10 @@ def measure_settle(args):
     tail_time = np.concatenate(([tail_start], time[tail]))
     tail_value = np.concatenate(([np.interp(tail_start, time, common)], common[tail]))
     final = np.sum(0.5 * (tail_value[1:] + tail_value[:-1]) * np.diff(tail_time)) / (time[-1] - tail_start)
+
+    # a stage that never starts is settled at once, at the wrong level
+    if not args.cm_low <= final <= args.cm_high:
+        raise MeasureError(f"final common mode {final:.4g} V lies outside {args.cm_low:g} to {args.cm_high:g} V")
 
     settled = time[0]
     for value, target, limit in ((diff, 0.0, args.diff), (common, final, args.cm)):
@@ -383,6 +389,8 @@ def build_parser():
     sub = add("settle", measure_settle, "settling time of differential and common-mode outputs")
     sub.add_argument("--diff", type=float, required=True, help="differential band (V)")
     sub.add_argument("--cm", type=float, required=True, help="common-mode band (V)")
+    sub.add_argument("--cm-low", type=float, required=True, help="lowest final common mode (V)")
+    sub.add_argument("--cm-high", type=float, required=True, help="highest final common mode (V)")
 
     sub = add("corner", measure_corner, "high-pass corner below 1 kHz")
     sub.add_argument("--drop", type=float, default=3.0, help="drop from the 1 kHz gain (dB)")

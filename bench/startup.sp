@@ -8,9 +8,11 @@ startup: from the supply and microphone bias ramps to a settled output, clock ru
 .include ../spice/preamp.sp
 
 * RAMPED SUPPLIES AND BIAS
+* The bias current ramps after the supply. An ideal sink ramping with vdd asked more than the
+* bias diode can pass below its threshold, and slow_cold stopped at 4.1 us at node ibias.
 vdd_source vdd 0 pwl(0 0 10u {vdd})
 vmic_source vmic 0 pwl(0 0 100u {vmic})
-ibias_sink ibias 0 pwl(0 0 10u 1u)
+ibias_sink ibias 0 pwl(0 0 10u 0 20u 1u)
 rbias_out ibias 0 1g
 cbias_out ibias 0 1p
 

@@ -379,7 +379,7 @@ def test_settle_later_of_both(tmp_path, diff_tau, cm_tau, expected):
     diff = 0.5 * np.exp(-time / diff_tau)
     common = 0.6 - 0.6 * np.exp(-time / cm_tau)
     path = write_settle(tmp_path / "settle.txt", time, diff, common)
-    result = figures("settle", path, "--diff", 0.01, "--cm", 0.02)
+    result = figures("settle", path, "--diff", 0.01, "--cm", 0.02, "--cm-low", 0.3, "--cm-high", 0.9)
     assert result["settle_us"] == pytest.approx(expected, abs=0.2)
 
 
@@ -390,7 +390,7 @@ def test_settle_last_excursion(tmp_path, sign):
     common = 1.2 - 0.6 * (1 - np.exp(-time / 20e-6))  # falls to 0.6 V
     path = write_settle(tmp_path / "settle.txt", time, diff, common)
     outside = np.nonzero(np.abs(diff) > 0.01)[0][-1]
-    result = figures("settle", path, "--diff", 0.01, "--cm", 0.02)
+    result = figures("settle", path, "--diff", 0.01, "--cm", 0.02, "--cm-low", 0.3, "--cm-high", 0.9)
     assert result["settle_us"] == pytest.approx(time[outside] * 1e6, abs=0.11)
 
 
@@ -399,7 +399,30 @@ def test_settle_too_late(tmp_path, tau):
     # 10 mV is reached after 7.8 ms, and after 4.9 ms inside the last 5 %
     time = np.linspace(0, 5e-3, 5001)
     path = write_settle(tmp_path / "settle.txt", time, 0.5 * np.exp(-time / tau), np.full_like(time, 0.6))
-    assert_fails("settle", path, "--diff", 0.01, "--cm", 0.02)
+    assert_fails("settle", path, "--diff", 0.01, "--cm", 0.02, "--cm-low", 0.3, "--cm-high", 0.9)
+
+
+@pytest.mark.parametrize("level", [0.0115, 1.05])
+def test_settle_dead_output(tmp_path, level):
+    # flat from the start, at a rail: settled at once, but never started
+    time = np.linspace(0, 5e-4, 5001)
+    path = write_settle(tmp_path / "settle.txt", time, np.zeros_like(time), np.full_like(time, level))
+    assert_fails("settle", path, "--diff", 0.01, "--cm", 0.02, "--cm-low", 0.3, "--cm-high", 0.9)
+
+
+@pytest.mark.parametrize("low, high", [(0.9, 0.3), (0.6, 0.6)])
+def test_settle_window_garbled(tmp_path, low, high):
+    time = np.linspace(0, 5e-4, 5001)
+    path = write_settle(tmp_path / "settle.txt", time, np.zeros_like(time), np.full_like(time, 0.6))
+    assert_fails("settle", path, "--diff", 0.01, "--cm", 0.02, "--cm-low", low, "--cm-high", high)
+
+
+def test_settle_window_edges(tmp_path):
+    time = np.linspace(0, 5e-4, 5001)
+    path = write_settle(tmp_path / "settle.txt", time, np.zeros_like(time), np.full_like(time, 0.6))
+    assert figures("settle", path, "--diff", 0.01, "--cm", 0.02, "--cm-low", 0.59, "--cm-high", 0.61)["settle_us"] == 0
+    assert_fails("settle", path, "--diff", 0.01, "--cm", 0.02, "--cm-low", 0.61, "--cm-high", 0.9)
+    assert_fails("settle", path, "--diff", 0.01, "--cm", 0.02, "--cm-low", 0.3, "--cm-high", 0.59)
 
 
 # HIGH-PASS CORNER
@@ -540,7 +563,7 @@ def valid_input(kind, path):
     if kind == "settle":
         time = np.linspace(0, 1e-3, 1001)
         diff, common = 0.5 * np.exp(-time / 50e-6), np.full_like(time, 0.6)
-        return write_settle(path, time, diff, common), ["--diff", 0.01, "--cm", 0.02]
+        return write_settle(path, time, diff, common), ["--diff", 0.01, "--cm", 0.02, "--cm-low", 0.3, "--cm-high", 0.9]
     freq = np.geomspace(1, 100e3, 101)
     return write_wrdata(path, ["frequency", "gain_db"], freq, high_pass_db(freq, 10)), []
 

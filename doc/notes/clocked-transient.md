@@ -15,10 +15,32 @@ step, and the Newton iterations at a step that lands in the middle of them do no
 
 ## Fix
 The clocked decks (`supply`, `ripple`, `system`, `startup`) run gear at `reltol=1e-3` and include
-`build/bench/edges.inc`, a source with no signal whose PWL corners force 100 ps steps from 1 ns
-before to 20 ns after every clock edge. On the phase generator alone, the same setting with 50 ps
-steps kept the order and the 1.2 ns spacing of the phases; the 100 ps steps of the benches were
-not checked against it. Each edge then costs 10 to 20 s of CPU for the whole circuit (about 77
-CPU minutes per simulated millisecond), so the clocked benches are shorter than first planned: `system` runs 0.25 ms a range and
-fits the 1 kHz tone by least squares from 50 us on, `supply` averages 5 clock periods, `ripple`
-runs 3.5 periods and `startup` 0.55 ms.
+`build/bench/edges.inc`, a source with no signal whose PWL corners force 400 ps steps from 0.5 ns
+before to 15.5 ns after every clock edge. The window covers the 10.7 ns phase sequence at ss
+behind the clock's 5 ns edge.
+
+We first forced 100 ps steps from 1 ns before to 20 ns after each edge. Against that setting, on
+the `supply` deck at tt over 19 us (five edges):
+
+| Forced steps | Latest phase edge moved | Output moved | Analysis time |
+|---|---|---|---|
+| 100 ps, -1 to +20 ns | reference | reference | 99 s |
+| 400 ps, -0.5 to +12 ns | 171 ps | 0.86 mV | 51 s |
+| 1 ns, -0.5 to +12 ns | 183 ps | 0.85 mV | 47 s |
+| 1 ns with `trtol=20` | 368 ps | 1.3 mV | 37 s |
+| 1 ns with `trtol=20 chgtol=1e-13` | 6 ns, all phases within 10 ps | 12 mV | 32 s |
+
+The last row skips the delay line, as trapezoidal steps did, so the tolerances stay at their
+defaults. Without forced steps the run stopped at the first edge. Device evaluation takes about
+90 % of the time (44 of 50 s in the 1 ns run, 8110 iterations for 1370 accepted points), so the
+cost is set by the number of steps that the kit's cells force at each edge.
+
+The clocked benches are shorter than first planned: `system` runs 0.25 ms a range and fits the
+1 kHz tone by least squares from 50 us on, `supply` averages 5 clock periods, `ripple` runs 3.5
+periods and `startup` 0.55 ms.
+
+## Startup during the supply ramp
+At slow_cold `startup` stopped with "timestep too small" at 3.8 us, while vdd was still near
+0.4 V. Starting the clock two periods after the ramp did not help with 100 ps steps (the run
+stopped at 4.3 us, before any clock edge), and passed the first 25 us with 400 ps steps. The
+bench keeps the late clock, and the cause of the stop during the ramp is not known.

@@ -1,17 +1,33 @@
 # Operating point at fast_hot
 
 ## What failed
-Every held-clock bench at fast_hot (and `highpass` at fast process with 27 and 85 C) stops
-because ngspice finds no operating point: plain Newton, gmin stepping, source stepping and the
-transient fallback all fail. The same decks converge at tt and slow_cold, and at fast process
-with -40 C.
+Every held-clock bench at fast_hot (and `highpass` at fast process with 27 and 85 C) stopped
+because ngspice found no operating point: plain Newton, gmin stepping, source stepping and the
+transient fallback all failed, and the last node voltages were NaN. The same decks converged at
+tt and slow_cold, and at fast process with -40 C.
 
 ## Cause
-Not found yet. Removing the 1 kOhm keepers that hold the registers in their finished state lets
-the operating point converge, but gmin stepping then leaves the settle counter unfinished, so
-the decks stop on their own check. Removing the bias decoupling, the larger shifter devices, the
-holders' bypass resistors or the registers' nodesets one at a time did not help.
+Three things added up.
 
-## Status
-Open. The rows that these benches judge stand in `signoff/pending` with fast_hot named as the
-corner that gives no value.
+- The finished-state `.nodeset` was written for the clock held low only. With the clock held
+  high (path R in `gain`), it set every delay-line node and every clock node of the flip-flops
+  to the wrong level.
+- The phase generator's outputs had no `.nodeset`, so the first iterations ran with every
+  switch of the input stage in the wrong state.
+- Gmin stepping gets 50 iterations a step by default (`itl2`). At fast_hot it needed more, even
+  with the phase generator replaced by ideal sources, and it needed more still with the 1 kOhm
+  keepers, which then lost the settle count.
+
+## Fix
+- `rtl/export_spice.py` writes the finished state for either held clock level, chosen by the deck
+  parameter `clock_low`, and sets the outputs at the parent's nets.
+- The keepers on the registers' slave nodes are 10 Ohm. In the finished state they carry no
+  current.
+- `signoff/preamp.toml` runs `itl1=200 itl2=500`. With `itl2=200`, the operating point converged in 12 to
+  20 s at tt, slow_cold and fast_hot, with the clock held low and held high, in both ranges, and
+  in the `diff_loop` deck. Raising `itl1` alone, or `noopiter` alone, left one of those cases
+  failing.
+
+## Open
+The convergence is not robust by construction. In a sweep of level-shifter sizes, one fast_hot
+operating point still failed with these settings.
