@@ -62,7 +62,7 @@ marked *later* name a run that comes with corners, mismatch or layout.
      - serious
      - Only ``supply``, ``ripple``, ``system`` and ``startup`` run the clock, each with a
        100 ns maximum step; the settle counter stops clocking when done. Measured at about
-       77 CPU minutes per simulated millisecond, so these decks are shorter than planned.
+       42 CPU minutes per simulated millisecond, so these decks are shorter than planned.
      - CI wall time printed by ``.ci/run``; CPU time per simulated millisecond in the README.
    * - 8
      - A high-pass sweep from 1 mHz lies above the corner at -40 C.

@@ -42,5 +42,7 @@ periods and `startup` 0.55 ms.
 ## Startup during the supply ramp
 At slow_cold `startup` stopped with "timestep too small" at 3.8 us, while vdd was still near
 0.4 V. Starting the clock two periods after the ramp did not help with 100 ps steps (the run
-stopped at 4.3 us, before any clock edge), and passed the first 25 us with 400 ps steps. The
-bench keeps the late clock, and the cause of the stop during the ramp is not known.
+stopped at 4.3 us, before any clock edge), and with 400 ps steps it stopped at 4.1 us at node
+`ibias`. The bench's ideal 1 uA sink ramped with vdd and asked more current than the bias diode
+passes below its threshold. With the bias current ramping from 10 to 20 us, after the supply, and
+the clock starting two periods after the ramp, slow_cold settles in 490 us in the whole CI run.

@@ -23,11 +23,16 @@ Three things added up.
   parameter `clock_low`, and sets the outputs at the parent's nets.
 - The keepers on the registers' slave nodes are 10 Ohm. In the finished state they carry no
   current.
-- `signoff/preamp.toml` runs `itl1=200 itl2=500`. With `itl2=200`, the operating point converged in 12 to
+- `signoff/preamp.toml` runs `itl1=200 itl2=200`. With it, the operating point converged in 12 to
   20 s at tt, slow_cold and fast_hot, with the clock held low and held high, in both ranges, and
   in the `diff_loop` deck. Raising `itl1` alone, or `noopiter` alone, left one of those cases
   failing.
 
 ## Open
-The convergence is not robust by construction. In a sweep of level-shifter sizes, one fast_hot
-operating point still failed with these settings.
+The convergence is not robust by construction. In the whole CI run with these settings, the low
+range of `highpass` at fast_hot with 27 C and sample 5 of `psrr` at fast_hot still found no
+operating point. A whole run with `itl2=500` converged on both, but lost `gain` and `system` at
+fast_hot and samples 2 and 6 of `psrr`, so the limit stays at 200. In a sweep of level-shifter
+sizes, one fast_hot operating point also failed. The next step is to find the node that keeps
+Newton from converging even from the solved operating point, which it failed to do at fast_hot
+with every analog node set to its solution by `.nodeset`.

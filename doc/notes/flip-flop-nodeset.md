@@ -11,7 +11,8 @@ large conductance on every node, which erases the latches' nodeset, and they the
 whichever state the stepping leads to.
 
 ## Fix
-Each register's slave node (`net5` of `sg13g2_dfrbpq_1`, which equals Q) is tied through 1 kOhm to
-its finished level in `bench/fixture.inc`. The keepers carry no current in the finished state, so
-they do not load the supply figure, and every deck still checks `settle` and `range_hi` and stops
-with an error if either is wrong.
+Each register's slave node (`net5` of `sg13g2_dfrbpq_1`, which equals Q) is tied to its finished
+level in `bench/fixture.inc`. The keepers are 10 Ohm, because 1 kOhm lost the state at fast_hot
+(`fast-hot-operating-point.md`). They carry no current in the finished state, so they do not load
+the supply figure, and every deck still checks `settle` and `range_hi` and stops with an error if
+either is wrong.
