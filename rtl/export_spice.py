@@ -337,7 +337,7 @@ def finished_levels(netlist, functions, periods, level, clock):
     if settle != 0 or range_hi != level:
         fail(f"logic model not finished after {periods} periods at range={level}")
 
-    latched = {name: model.latches[name] for name in model.latches}
+    latched = dict(model.latches)
     if clock:
         data = {name: model.pin(name, "D") for name in model.flops}
         model.evaluate({"clk": 1, "rst_n": 1, "range": level})
@@ -420,9 +420,8 @@ def nodeset(netlist, functions, kit_spice, prefix, periods):
         "* 1). Needs the parameters vdd, range and clock_low. Output ports are set",
         "* at the nets of the same name in the instance above.",
     ]
-    # The outputs are set at the parent's nets of the same name, because
-    # Newton diverged at fast_hot while they started at zero with the
-    # switches that they drive in the wrong state.
+    # The outputs are set at the parent's nets of the same name, so that the
+    # switches that they drive start in their held state.
     parent = prefix.rpartition(".")[0]
     if not parent:
         fail(f"--prefix {prefix} names no parent instance for the output ports")

@@ -13,7 +13,7 @@ Three things added up.
   high (path R in `gain`), it set every delay-line node and every clock node of the flip-flops
   to the wrong level.
 - The phase generator's outputs had no `.nodeset`, so the first iterations ran with every
-  switch of the input stage in the wrong state.
+  switch of the input stage in the wrong state. Setting them did not converge on its own.
 - Gmin stepping gets 50 iterations a step by default (`itl2`). At fast_hot it needed more, even
   with the phase generator replaced by ideal sources, and it needed more still with the 1 kOhm
   keepers, which then lost the settle count.
