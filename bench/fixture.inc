@@ -1,6 +1,6 @@
 * Defaults for running a deck by hand; the sign-off header's own .param lines come later and win.
 .param vdd=1.2 vmic=3.3 range=1 code=4 clock_low=0 clock_high=0 sig_ac=1 sig_amp=0 sig_freq=1k supply_ac=0
-.param hold_ac=1 hold_tran=0 hold_inductance=1e22 hold_bypass=1e30
+.param hold_ac=1 hold_tran=0 hold_inductance=1e22 hold_bypass=1e30 settled=1
 
 .include ../spice/preamp.sp
 
@@ -77,20 +77,20 @@ stran_bn vmic micn hold_tran_control 0 holder
 .nodeset v(xdut.xcore.xres.settle_hv)=0 v(xdut.xcore.xres.settle_hv_b)={vmic} v(xdut.xcore.xres.settle_b)={vdd}
 
 * FINISHED STATE OF THE PHASE GENERATOR
-* Each register's slave node is tied through 10 Ohm to its finished level: settle count at 64,
+* Each register's slave node is tied through 10 Ohm to its finished level: settle count at 16,
 * range synchronised to the range pin, reset released. A .nodeset alone did not survive the
 * gmin stepping that the operating point needs, and 1 kOhm lost the state at fast_hot. In the
-* finished state the keepers carry no current.
+* finished state the keepers carry no current. settled=0 holds the count short of its end, so
+* that settle stays asserted.
 .include ../build/phasegen/finished.nodeset
 vkeep_high keep_high 0 {vdd}
 vkeep_range keep_range 0 {range*vdd}
+vkeep_settled keep_settled 0 {settled*vdd}
 rkeep_count0 xdut.xphase.xsettle_count_reg_0_.net5 0 10
 rkeep_count1 xdut.xphase.xsettle_count_reg_1_.net5 0 10
 rkeep_count2 xdut.xphase.xsettle_count_reg_2_.net5 0 10
 rkeep_count3 xdut.xphase.xsettle_count_reg_3_.net5 0 10
-rkeep_count4 xdut.xphase.xsettle_count_reg_4_.net5 0 10
-rkeep_count5 xdut.xphase.xsettle_count_reg_5_.net5 0 10
-rkeep_count6 xdut.xphase.xsettle_count_reg_6_.net5 keep_high 10
+rkeep_count4 xdut.xphase.xsettle_count_reg_4_.net5 keep_settled 10
 rkeep_range_meta xdut.xphase.xrange_meta_reg.net5 keep_range 10
 rkeep_range_sync xdut.xphase.xrange_sync_reg.net5 keep_range 10
 rkeep_reset_meta xdut.xphase.xreset_meta_reg.net5 keep_high 10

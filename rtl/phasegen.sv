@@ -52,11 +52,11 @@ module phasegen (
   assign range_change = range_sync ^ range_meta;
 
   // SETTLE COUNTER
-  logic [6:0] settle_count;  // bit 6 set once 64 periods have passed
+  logic [4:0] settle_count;  // bit 4 set once 16 periods have passed
   logic       count_enable;
   logic       count_clk;
 
-  assign count_enable = ~settle_count[6] | range_change;
+  assign count_enable = ~settle_count[4] | range_change;
 
   (* keep *)
   sg13g2_lgcp_1 count_clock_gate (
@@ -67,11 +67,11 @@ module phasegen (
 
   always_ff @(posedge count_clk or negedge reset_n)
     if (!reset_n)
-      settle_count <= 7'd0;
+      settle_count <= 5'd0;
     else if (range_change)
-      settle_count <= 7'd0;
+      settle_count <= 5'd0;
     else
-      settle_count <= settle_count + 7'd1;
+      settle_count <= settle_count + 5'd1;
 
   // DELAY LINE
   logic [TAPS:0] tap;
@@ -126,7 +126,7 @@ module phasegen (
   (* keep *) sg13g2_buf_2 drain_r_driver   (.X (drain_r),   .A (drain_r_decoded));
   (* keep *) sg13g2_inv_2 drain_r_b_driver (.Y (drain_r_b), .A (drain_r_decoded));
 
-  (* keep *) sg13g2_inv_2 settle_driver    (.Y (settle),    .A (settle_count[6]));
+  (* keep *) sg13g2_inv_2 settle_driver    (.Y (settle),    .A (settle_count[4]));
   (* keep *) sg13g2_buf_2 range_hi_driver  (.X (range_hi),  .A (range_sync));
 
 endmodule

@@ -5,7 +5,7 @@
 module phasegen_tb;
 
   localparam real PERIOD = 1.0e9 / 140.0e3;
-  localparam int  RELEASE_EDGES = 66;  // 2 synchroniser edges, then 64 periods
+  localparam int  RELEASE_EDGES = 18;  // 2 synchroniser edges, then 16 periods
   localparam int  RANGE_EDGES = 2;
   localparam real LINE_FLUSH = 100.0;  // longer than the whole delay line
 
