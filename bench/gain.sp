@@ -22,6 +22,8 @@ echo trim code $best_code
 alterparam code = $best_code
 
 * BOTH RANGES ON BOTH PATHS
+* Each analysis starts a new plot, so the worst error is carried in a variable.
+set worst_error = 0
 foreach path 0 1
   foreach level 1 0
     alterparam clock_low = $path
@@ -39,11 +41,18 @@ foreach path 0 1
     if $level = 1
       let high_db = db(v(outp)-v(outn))
       print high_db
+      let error_now = abs(high_db - 9.6)
     else
       let low_db = db(v(outp)-v(outn))
       print low_db
+      let error_now = abs(low_db)
+    end
+    if error_now > $worst_error
+      set worst_error = "$&error_now"
     end
   end
 end
+let error_db = $worst_error
+print error_db
 .endc
 .end
