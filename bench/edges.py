@@ -6,7 +6,7 @@ import argparse
 PERIOD = 1 / 140e3
 FIRST_EDGE = PERIOD / 2  # the fixture's clock rises at half a period
 BEFORE = 0.5e-9
-AFTER = 15.5e-9
+AFTER = 11.5e-9
 SPACING = 400e-12
 
 

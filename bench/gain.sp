@@ -4,10 +4,22 @@ xdut vdd 0 vmic micp micn outp outn ibias clk rst_n range trim2 trim1 trim0 prea
 
 .control
 * TRIM SEARCH, HIGH RANGE, PATH L
+* The gain falls as the code rises, so the search walks from code 4 towards 9.6 dB and stops
+* where the error grows again. The loop vector is made before the first analysis, so that it
+* lives in the constant plot and survives the plots of later analyses.
+let code_try = 4
+alterparam code = 4
+reset
+ac lin 1 1k 1k
+let error_now = abs(db(v(outp)-v(outn)) - 9.6)
+set best_error = "$&error_now"
 set best_code = 4
-set best_error = 100
-let code_try = 0
-while code_try < 8
+set step = -1
+if db(v(outp)-v(outn)) > 9.6
+  set step = 1
+end
+let code_try = code_try + $step
+while code_try >= 0 & code_try <= 7
   alterparam code = $&code_try
   reset
   ac lin 1 1k 1k
@@ -15,8 +27,10 @@ while code_try < 8
   if error_now < $best_error
     set best_error = "$&error_now"
     set best_code = "$&code_try"
+    let code_try = code_try + $step
+  else
+    let code_try = -1
   end
-  let code_try = code_try + 1
 end
 echo trim code $best_code
 alterparam code = $best_code

@@ -206,9 +206,25 @@ def measure_thd(args):
 def measure_tone(args):
     if not NAME_PATTERN.match(args.name):
         raise MeasureError(f"bad figure name '{args.name}'")
+    if args.input is not None and not args.input > 0:
+        raise MeasureError("--input must be positive")
+    check_fit_options(args)
     data = read_table(args.file, "time", 2)
-    _, grid, samples = last_periods(data[:, 0], data[:, 1], args.freq, args.periods, 4)
-    return [(args.name, harmonic_amplitude(grid, samples, args.freq))]
+    if args.start is None:
+        _, grid, samples = last_periods(data[:, 0], data[:, 1], args.freq, args.periods, 4)
+        amplitude, slope = harmonic_amplitude(grid, samples, args.freq), None
+    else:
+        amplitude, slope = fitted_tone(data[:, 0], data[:, 1], args.freq, args.start, args.clock, args.drift)
+    figures = []
+    if args.input is None:
+        figures.append((args.name, amplitude))
+    elif amplitude > 1e-3 * args.input:
+        figures.append((args.name, 20 * math.log10(amplitude / args.input)))
+    else:
+        raise MeasureError(f"no tone at {args.freq:.6g} Hz")
+    if args.drift:
+        figures.append((f"{args.name}_drift_mv_ms", slope))
+    return figures
 
 
 def measure_ripple(args):
@@ -260,6 +276,12 @@ def measure_settle(args):
     if not args.cm_low < args.cm_high:
         raise MeasureError("--cm-low must lie below --cm-high")
     data = read_table(args.file, "time", 3, min_rows=10)
+    if args.stop is not None:
+        if not data[0, 0] < args.stop <= data[-1, 0]:
+            raise MeasureError(f"--stop {args.stop:.6g} s lies outside the record")
+        data = data[data[:, 0] <= args.stop]
+        if len(data) < 10:
+            raise MeasureError(f"fewer than 10 points before --stop {args.stop:.6g} s")
     time, diff, common = data[:, 0], data[:, 1], data[:, 2]
     if not time[-1] > time[0]:
         raise MeasureError("record has no length")
@@ -322,24 +344,60 @@ def measure_corner(args):
     return [(args.name, corner)]
 
 
-def fitted_amplitude(time, value, freq, start):
-    """Peak amplitude of the tone at freq by least squares, with an offset, from start to the end."""
+def clock_average(time, value, clock, start):
+    """Mean over one clock period, on a uniform grid from start, each point placed at the
+    middle of its period; the swap ripple and its harmonics vanish."""
+    period = 1 / clock
+    per_period = 256
+    count = int(math.floor((time[-1] - start) / period * per_period))
+    if count < 2 * per_period:
+        raise MeasureError(f"the record from {start:.6g} s holds less than two clock periods")
+    grid = start + period / per_period * np.arange(count + 1)
+    samples = np.interp(grid, time, value)
+    steps = np.concatenate(([0.0], np.cumsum(0.5 * (samples[1:] + samples[:-1]))))
+    means = (steps[per_period:] - steps[:-per_period]) / per_period
+    return grid[:-per_period] + period / 2, means
+
+
+def fitted_tone(time, value, freq, start, clock=None, drift=False):
+    """Peak amplitude of the tone at freq by least squares from start to the end, with an offset
+    and optionally a linear drift (V/s), after an optional mean over each clock period."""
     window = time >= start
     if not start >= time[0] or np.count_nonzero(window) < 20:
         raise MeasureError(f"the record does not cover a fit from {start:.6g} s")
-    if (time[-1] - start) * freq < 0.2:
+    correction = 1.0
+    if clock is not None:
+        if not clock > 0:
+            raise MeasureError("--clock must be positive")
+        fit_time, fit_value = clock_average(time, value, clock, start)
+        # a mean over one clock period scales the tone by sinc(freq / clock)
+        correction = math.pi * freq / clock / math.sin(math.pi * freq / clock)
+    else:
+        fit_time, fit_value = time[window], value[window]
+    if (fit_time[-1] - fit_time[0]) * freq < 0.2:
         raise MeasureError("the fit window is shorter than a fifth of a period")
-    phase = 2 * np.pi * freq * time[window]
-    basis = np.column_stack((np.sin(phase), np.cos(phase), np.ones_like(phase)))
-    weights, _, rank, _ = np.linalg.lstsq(basis, value[window], rcond=None)
-    if rank < 3:
-        raise MeasureError("the fit window cannot separate the tone from an offset")
-    return float(math.hypot(weights[0], weights[1]))
+
+    phase = 2 * np.pi * freq * fit_time
+    columns = [np.sin(phase), np.cos(phase), np.ones_like(phase)]
+    if drift:
+        columns.append(fit_time - np.mean(fit_time))
+    basis = np.column_stack(columns)
+    weights, _, rank, _ = np.linalg.lstsq(basis, fit_value, rcond=None)
+    if rank < len(columns):
+        raise MeasureError("the fit window cannot separate the tone from an offset and a drift")
+    slope = float(weights[3]) if drift else 0.0
+    return float(math.hypot(weights[0], weights[1])) * correction, slope
+
+
+def check_fit_options(args):
+    if args.start is None and (args.clock is not None or args.drift):
+        raise MeasureError("--clock and --drift need --start")
 
 
 def measure_gain(args):
     if not args.input > 0:
         raise MeasureError("--input must be positive")
+    check_fit_options(args)
     figures, errors = [], []
     for label, name, target in (("high", args.file_high, args.high), ("low", args.file_low, args.low)):
         data = read_table(name, "time", 2)
@@ -347,17 +405,26 @@ def measure_gain(args):
             _, grid, samples = last_periods(data[:, 0], data[:, 1], args.freq, args.periods, 4)
             amplitude = harmonic_amplitude(grid, samples, args.freq)
         else:
-            amplitude = fitted_amplitude(data[:, 0], data[:, 1], args.freq, args.start)
+            amplitude, slope = fitted_tone(data[:, 0], data[:, 1], args.freq, args.start,
+                                           args.clock, args.drift)
         # Below -60 dB there is no tone to speak of, only round-off.
         if not amplitude > 1e-3 * args.input:
             raise MeasureError(f"{name}: no tone at {args.freq:.6g} Hz")
         gain = 20 * math.log10(amplitude / args.input)
         figures.append((f"{label}_db", gain))
+        if args.drift:
+            figures.append((f"{label}_drift_mv_ms", slope))  # 1 V/s is 1 mV/ms
         errors.append(abs(gain - target))
     return figures + [("gain_error_db", max(errors))]
 
 
 # COMMAND LINE
+
+def add_fit_options(sub):
+    sub.add_argument("--start", type=float, help="fit the tone by least squares from this time (s) instead")
+    sub.add_argument("--clock", type=float, help="average over each period of this clock (Hz) before the fit")
+    sub.add_argument("--drift", action="store_true", help="fit a linear drift too and print it (mV/ms)")
+
 
 def build_parser():
     parser = Parser(prog="measure.py", description="Figures from ngspice wrdata files.")
@@ -379,6 +446,8 @@ def build_parser():
     sub.add_argument("--freq", type=float, required=True, help="tone frequency (Hz)")
     sub.add_argument("--periods", type=int, default=2)
     sub.add_argument("--name", default="amplitude_v", help="figure name")
+    sub.add_argument("--input", type=float, help="print the gain from this peak input (V) in dB instead")
+    add_fit_options(sub)
 
     sub = add("ripple", measure_ripple, "clock ripple, peak at the clock and peak-to-peak")
     sub.add_argument("--freq", type=float, required=True, help="clock frequency (Hz)")
@@ -391,6 +460,7 @@ def build_parser():
     sub.add_argument("--cm", type=float, required=True, help="common-mode band (V)")
     sub.add_argument("--cm-low", type=float, required=True, help="lowest final common mode (V)")
     sub.add_argument("--cm-high", type=float, required=True, help="highest final common mode (V)")
+    sub.add_argument("--stop", type=float, help="judge the record up to this time (s) only")
 
     sub = add("corner", measure_corner, "high-pass corner below 1 kHz")
     sub.add_argument("--drop", type=float, default=3.0, help="drop from the 1 kHz gain (dB)")
@@ -401,7 +471,7 @@ def build_parser():
     sub.add_argument("file_low", help="wrdata file of the low range")
     sub.add_argument("--freq", type=float, required=True, help="tone frequency (Hz)")
     sub.add_argument("--periods", type=int, default=1)
-    sub.add_argument("--start", type=float, help="fit the tone by least squares from this time (s) instead")
+    add_fit_options(sub)
     sub.add_argument("--input", type=float, required=True, help="peak input amplitude (V)")
     sub.add_argument("--high", type=float, required=True, help="target gain of the high range (dB)")
     sub.add_argument("--low", type=float, required=True, help="target gain of the low range (dB)")

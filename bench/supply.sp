@@ -35,5 +35,6 @@ let margin_nmos = -0.90 - max(park_vgb_nmos_r, park_vgb_nmos_l)
 let margin_pmos = min(park_vgb_pmos_r, park_vgb_pmos_l) - 1.07
 let accumulation_mv = 1000*min(margin_nmos, margin_pmos)
 print accumulation_mv
+rusage time
 .endc
 .end

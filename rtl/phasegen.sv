@@ -21,7 +21,7 @@ module phasegen (
 );
 
   localparam int TAPS = 5;
-  localparam int CELLS_PER_TAP = 4;
+  localparam int CELLS_PER_TAP = 2;
 
   // RESET SYNCHRONISER
   logic reset_meta;

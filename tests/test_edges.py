@@ -18,22 +18,22 @@ def test_corners_bracket_each_edge():
     assert times == sorted(times)
     first_rise = 1 / 140e3 / 2
     first_fall = 1 / 140e3
-    # every edge gets corners from 0.5 ns before to 15.5 ns after, 400 ps apart
-    near_rise = [time for time in times if first_rise - 0.55e-9 <= time <= first_rise + 15.55e-9]
-    near_fall = [time for time in times if first_fall - 0.55e-9 <= time <= first_fall + 15.55e-9]
-    assert len(near_rise) == 41
-    assert len(near_fall) == 41
+    # every edge gets corners from 0.5 ns before to 11.5 ns after, 400 ps apart
+    near_rise = [time for time in times if first_rise - 0.55e-9 <= time <= first_rise + 11.55e-9]
+    near_fall = [time for time in times if first_fall - 0.55e-9 <= time <= first_fall + 11.55e-9]
+    assert len(near_rise) == 31
+    assert len(near_fall) == 31
     assert near_rise[0] == pytest.approx(first_rise - 0.5e-9)
     assert near_rise[1] - near_rise[0] == pytest.approx(400e-12)
     # no corner between edges, where the 100 ns maximum step is enough
-    assert not [time for time in times if first_rise + 16e-9 < time < first_fall - 1e-9]
+    assert not [time for time in times if first_rise + 12e-9 < time < first_fall - 1e-9]
 
 
 def test_stop_limits_the_edges():
     short = edges.corners(4e-6)
     longer = edges.corners(8e-6)
-    assert len(short) == 1 + 41
-    assert len(longer) == 1 + 2 * 41
+    assert len(short) == 1 + 31
+    assert len(longer) == 1 + 2 * 31
 
 
 def test_written_source(tmp_path):

@@ -277,6 +277,36 @@ def test_tone_bad_name(tmp_path):
     assert_fails("tone", path, "--freq", 1000, "--name", "a = 1")
 
 
+@pytest.mark.parametrize("amplitude, expected_db", [(0.03, 9.542), (0.0075, -2.499)])
+def test_tone_gain_after_a_start(tmp_path, amplitude, expected_db):
+    # a 20 kHz tone from 280 us on a settled offset, with swap ripple, fitted from 290 us
+    time = np.linspace(0, 430e-6, 43001)
+    tone = np.where(time >= 280e-6, amplitude * np.sin(2 * np.pi * 20e3 * (time - 280e-6)), 0.0)
+    ripple = 0.002 * np.sin(2 * np.pi * 140e3 * time + 0.5)
+    path = write_tran(tmp_path / "tran.txt", time, 0.004 + tone + ripple)
+    result = figures("tone", path, "--freq", 20e3, "--input", 0.01, "--name", "tone_db",
+                     "--start", 290e-6, "--clock", 140e3, "--drift")
+    assert result["tone_db"] == pytest.approx(expected_db, abs=0.01)
+    assert result["tone_db_drift_mv_ms"] == pytest.approx(0, abs=0.1)
+
+
+@pytest.mark.parametrize("slope", [8.0, -3.0])
+def test_tone_drift_sign(tmp_path, slope):
+    time = np.linspace(0, 300e-6, 30001)
+    path = write_tran(tmp_path / "tran.txt", time, slope * time + 0.03 * np.sin(2 * np.pi * 20e3 * time))
+    result = figures("tone", path, "--freq", 20e3, "--start", 50e-6, "--drift")
+    assert result["amplitude_v"] == pytest.approx(0.03, rel=1e-3)
+    assert result["amplitude_v_drift_mv_ms"] == pytest.approx(slope, rel=1e-3)
+
+
+@pytest.mark.parametrize("extra", [["--input", "0"], ["--input", "-0.01"], ["--drift"], ["--clock", "140e3"],
+                                   ["--input", "100", "--start", "50e-6"]])
+def test_tone_option_failures(tmp_path, extra):
+    time = np.linspace(0, 300e-6, 30001)
+    path = write_tran(tmp_path / "tran.txt", time, 0.03 * np.sin(2 * np.pi * 20e3 * time))
+    assert_fails("tone", path, "--freq", 20e3, *extra)
+
+
 def test_ripple(tmp_path):
     clock = 100e3
     time = jittered_time(400e-6, 20e-9)
@@ -425,6 +455,27 @@ def test_settle_window_edges(tmp_path):
     assert_fails("settle", path, "--diff", 0.01, "--cm", 0.02, "--cm-low", 0.3, "--cm-high", 0.59)
 
 
+@pytest.mark.parametrize("stop, expected", [(440e-6, 100 * math.log(50)), (300e-6, 100 * math.log(50))])
+def test_settle_stop_leaves_out_a_later_tone(tmp_path, stop, expected):
+    # settles after 391 us; a tone from 450 us would otherwise keep it outside the band
+    time = np.linspace(0, 600e-6, 6001)
+    diff = 0.5 * np.exp(-time / 100e-6) + np.where(time > 450e-6, 0.03 * np.sin(2 * np.pi * 20e3 * time), 0)
+    path = write_settle(tmp_path / "settle.txt", time, diff, np.full_like(time, 0.6))
+    options = ["--diff", 0.01, "--cm", 0.02, "--cm-low", 0.3, "--cm-high", 0.9]
+    assert_fails("settle", path, *options)
+    if stop < expected * 1e-6:
+        assert_fails("settle", path, *options, "--stop", stop)
+    else:
+        assert figures("settle", path, *options, "--stop", stop)["settle_us"] == pytest.approx(expected, abs=0.2)
+
+
+@pytest.mark.parametrize("stop", [0.0, -1e-6, 700e-6, 0.5e-6])
+def test_settle_stop_outside_the_record(tmp_path, stop):
+    time = np.linspace(0, 600e-6, 6001)
+    path = write_settle(tmp_path / "settle.txt", time, np.zeros_like(time), np.full_like(time, 0.6))
+    assert_fails("settle", path, "--diff", 0.01, "--cm", 0.02, "--cm-low", 0.3, "--cm-high", 0.9, "--stop", stop)
+
+
 # HIGH-PASS CORNER
 
 @pytest.mark.parametrize("drop", [3.0, 6.0])
@@ -527,6 +578,64 @@ def test_gain_fit_window_must_fit(tmp_path, start):
     high = write_tran(tmp_path / "high.txt", time, 0.03 * np.sin(2 * np.pi * 1e3 * time))
     low = write_tran(tmp_path / "low.txt", time, 0.01 * np.sin(2 * np.pi * 1e3 * time))
     assert_fails("gain", high, low, "--freq", 1000, "--input", 0.01, "--high", 9.6, "--low", 0, "--start", start)
+
+
+def drifting_tone(path, amplitude, slope, ripple=0.0, span=300e-6):
+    # 108 degrees of the tone, a linear drift and a swap ripple at 140 kHz with its harmonics
+    time = np.linspace(0, span, 20001)
+    clock = 2 * np.pi * 140e3 * time
+    swap = ripple * (np.sin(clock + 0.7) + 0.5 * np.sin(2 * clock) + 0.3 * np.cos(5 * clock))
+    value = 0.6 + slope * time + amplitude * np.sin(2 * np.pi * 1e3 * time + 0.3) + swap
+    return write_tran(path, time, value)
+
+
+def drift_figures(tmp_path, high, low, *extra):
+    return figures("gain", high, low, "--freq", 1000, "--input", 0.03, "--high", 9.6, "--low", 0,
+                   "--start", 50e-6, *extra)
+
+
+@pytest.mark.parametrize("high_slope, low_slope", [(20.0, -5.0), (-5.0, 20.0)])
+def test_gain_drift_and_ripple_removed(tmp_path, high_slope, low_slope):
+    high = drifting_tone(tmp_path / "high.txt", 0.09, high_slope, ripple=0.01)
+    low = drifting_tone(tmp_path / "low.txt", 0.015, low_slope, ripple=0.01)
+    result = drift_figures(tmp_path, high, low, "--clock", 140e3, "--drift")
+    assert result["high_db"] == pytest.approx(20 * math.log10(3), abs=0.01)
+    assert result["low_db"] == pytest.approx(20 * math.log10(0.5), abs=0.01)
+    assert result["high_drift_mv_ms"] == pytest.approx(high_slope, rel=0.01)
+    assert result["low_drift_mv_ms"] == pytest.approx(low_slope, rel=0.01)
+    assert result["gain_error_db"] == pytest.approx(abs(20 * math.log10(0.5)), abs=0.01)
+
+
+def test_gain_drift_moves_a_plain_fit(tmp_path):
+    # 20 mV/ms against a 30 mV tone over 90 degrees: the plain fit is off, the drift fit is not
+    high = drifting_tone(tmp_path / "high.txt", 0.03, 20.0)
+    low = drifting_tone(tmp_path / "low.txt", 0.015, 0.0)
+    plain = drift_figures(tmp_path, high, low)
+    fitted = drift_figures(tmp_path, high, low, "--drift")
+    assert abs(plain["high_db"]) > 0.1
+    assert fitted["high_db"] == pytest.approx(0, abs=1e-3)
+
+
+def test_gain_clock_average_keeps_the_tone(tmp_path):
+    # a mean over one clock period scales a 10 kHz tone by 0.9966; the correction undoes it
+    time = np.linspace(0, 400e-6, 40001)
+    high = write_tran(tmp_path / "high.txt", time, 0.09 * np.sin(2 * np.pi * 10e3 * time))
+    low = write_tran(tmp_path / "low.txt", time, 0.03 * np.sin(2 * np.pi * 10e3 * time))
+    result = figures("gain", high, low, "--freq", 10e3, "--input", 0.03, "--high", 9.6, "--low", 0,
+                     "--start", 50e-6, "--clock", 140e3)
+    assert result["high_db"] == pytest.approx(20 * math.log10(3), abs=1e-3)
+    assert result["low_db"] == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("extra", [["--clock", "0"], ["--clock", "-140e3"], ["--clock", "1e3"],
+                                   ["--drift", "--no-start"], ["--clock", "140e3", "--no-start"]])
+def test_gain_clock_and_drift_failures(tmp_path, extra):
+    high = drifting_tone(tmp_path / "high.txt", 0.09, 1.0)
+    low = drifting_tone(tmp_path / "low.txt", 0.015, 1.0)
+    start = [] if "--no-start" in extra else ["--start", 50e-6]
+    options = [item for item in extra if item != "--no-start"]
+    assert_fails("gain", high, low, "--freq", 1000, "--input", 0.03, "--high", 9.6, "--low", 0,
+                 *start, *options)
 
 
 @pytest.mark.parametrize("case", ["missing_low", "garbled_high", "no_tone", "bad_input"])

@@ -16,10 +16,11 @@ step, and the Newton iterations at a step that lands in the middle of them do no
 ## Fix
 The clocked decks (`supply`, `ripple`, `system`, `startup`) run gear at `reltol=1e-3` and include
 `build/bench/edges.inc`, a source with no signal whose PWL corners force 400 ps steps from 0.5 ns
-before to 15.5 ns after every clock edge. The window covers the 10.7 ns phase sequence at ss
-behind the clock's 5 ns edge.
+before to 11.5 ns after every clock edge. The window covers the phase sequence, which ends 8.4 ns
+after the clock source's edge at slow_cold (two delay cells a tap, see below).
 
-We first forced 100 ps steps from 1 ns before to 20 ns after each edge. Against that setting, on
+We first forced 100 ps steps from 1 ns before to 20 ns after each edge, with four delay cells a
+tap. Against that setting, on
 the `supply` deck at tt over 19 us (five edges):
 
 | Forced steps | Latest phase edge moved | Output moved | Analysis time |
@@ -46,3 +47,23 @@ stopped at 4.3 us, before any clock edge), and with 400 ps steps it stopped at 4
 `ibias`. The bench's ideal 1 uA sink ramped with vdd and asked more current than the bias diode
 passes below its threshold. With the bias current ramping from 10 to 20 us, after the supply, and
 the clock starting two periods after the ramp, slow_cold settles in 490 us in the whole CI run.
+
+## Two delay cells a tap
+The forced steps are a small part of the cost. In a 30 us run of the clocked supply deck at tt
+(eight clock edges), ngspice accepted 3046 time points, about 380 per edge against 40 forced ones,
+at 4.8 Newton iterations a point: the delay line's own transitions set the step. With two
+`sg13g2_dlygate4sd3_1` a tap instead of four (and the forced window cut to 10 ns), the same run
+took 45.4 s of analysis against 76.8 s, with 2170 points, and the supply current moved from
+8.934 to 8.884 uA. A 300 ns maximum step between edges saved another 8 % (41.7 s) and was not
+taken, because the 100 ns step is what the decks have been checked with.
+
+The phase outputs of that delay line, from the same deck with 10 ps output steps:
+
+| Corner | Spacing of successive phases | Phase edge, 10 to 90 % | Whole sequence after the clock pin |
+|---|---|---|---|
+| fast_hot | 0.62 to 0.65 ns | 0.06 to 0.10 ns | 3.2 ns |
+| slow_cold | 0.92 to 0.98 ns | 0.12 to 0.17 ns | 4.9 ns |
+
+Each phase edge is over five times shorter than the gap to the next, so no two switch transitions
+overlap at either corner. A path's park and drain switches are two taps apart, 1.2 ns at
+fast_hot.
