@@ -88,16 +88,18 @@ proc put {instance x y} {
 }
 
 # ROWS AND CONNECTIONS
-# Every terminal is brought up to M4 and listed in "drops" as {net x y}; the routing section
-# runs each drop up to its net's M3 track in the channel above the row, and each track to
-# its net's M4 spine at the right.
+# Every terminal is brought up to M4 and listed in "drops" as {net x y}. Each drop runs up to
+# its net's track in the channel above the row, and each track to its net's M4 spine between
+# the two columns. Tracks are M3 in the left column and M5 in the right one, so that tracks of
+# the two columns never meet.
 
 set straps {}
 set xmax 0
+set spine_count 60  ;# room between the columns
 
-proc row_begin {name y} {
+proc row_begin {name x y layer} {
     global row
-    set row [dict create name $name y $y x 0 top $y drops {}]
+    set row [dict create name $name y $y x $x top $y drops {} layer $layer]
 }
 
 proc drop {net x y} {
@@ -105,9 +107,10 @@ proc drop {net x y} {
     dict lappend row drops [list $net [g $x] [g $y]]
 }
 
-# Channel above the row: one M3 track a net, reached by M4 drops; returns the next free y.
+# Channel above the row: one track a net, reached by M4 drops; returns the next free y.
 proc row_end {} {
     global row straps pitch xmax
+    set layer [dict get $row layer]
     set nets {}
     foreach item [dict get $row drops] {
         set net [lindex $item 0]
@@ -115,18 +118,18 @@ proc row_end {} {
     }
     set ytrack [expr {[dict get $row top] + 0.6}]
     foreach net $nets {
-        set xstart {}
+        set xs {}
         foreach item [dict get $row drops] {
             lassign $item name x y
             if {$name ne $net} continue
             vwire m4 $x $y $ytrack
-            stack $x $ytrack 3 4
-            if {$xstart eq "" || $x < $xstart} {set xstart $x}
+            if {$layer == 3} {stack $x $ytrack 3 4} else {stack $x $ytrack 4 5}
+            lappend xs $x
         }
-        lappend straps [list $net [g $ytrack] $xstart]
+        lappend straps [list $net [g $ytrack] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $layer]
         set ytrack [expr {$ytrack + $pitch}]
     }
-    set xmax [expr {max($xmax, [dict get $row x])}]
+    if {$layer == 3} {set xmax [expr {max($xmax, [dict get $row x])}]}
     return [expr {$ytrack + 2.0}]
 }
 
@@ -317,7 +320,7 @@ proc well_straps {cell tracks} {
     set names [dict create s [dict get $nets s] a [dict get $nets a] b [dict get $nets b]]
     set start [expr {[dict get $cell left] - 0.5}]
     foreach key {s a b} {
-        lappend straps [list [dict get $names $key] [dict get $ys $key] $start]
+        lappend straps [list [dict get $names $key] [dict get $ys $key] $start $start 3]
     }
     for {set k 0} {$k <= 10} {incr k} {
         set key [lindex $stripe_nets $k]
@@ -342,7 +345,7 @@ proc well_straps {cell tracks} {
 
 # Two rows of two wells. "pairs" lists {left right} nets of the lower row and then the upper row.
 proc well_array {model x y pairs isolated} {
-    global straps finger_width
+    global straps finger_width xmax
     set margin [expr {$isolated ? 2.4 : 0.0}]
     set gap [expr {$isolated ? 1.6 : 3.0}]
     set cells {}
@@ -370,11 +373,12 @@ proc well_array {model x y pairs isolated} {
         well_straps [lindex $cells end-1] [lrange $tracks 0 2]
         well_straps [lindex $cells end] [lrange $tracks 3 5]
         set first [lindex $cells end-1]
-        lappend straps [list [dict get [dict get $first nets] gtop] [dict get $first ytop] [expr {[dict get $first left] - 0.5}]]
-        lappend straps [list [dict get [dict get $first nets] gbottom] [dict get $first ybottom] [expr {[dict get $first left] - 0.5}]]
+        set start [expr {[dict get $first left] - 0.5}]
+        lappend straps [list [dict get [dict get $first nets] gtop] [dict get $first ytop] $start $start 3]
+        lappend straps [list [dict get [dict get $first nets] gbottom] [dict get $first ybottom] $start $start 3]
         if {$isolated} {
             set yring $ybase
-            lappend straps [list vdd $yring [expr {$x - 0.5}]]
+            lappend straps [list vdd $yring [expr {$x - 0.5}] [expr {$x - 0.5}] 3]
             foreach xring [list $x [expr {$xbase - $gap}]] {
                 stack $xring $yring 1 3
             }
@@ -382,6 +386,7 @@ proc well_array {model x y pairs isolated} {
         } else {
             set ybase [expr {[lindex [dict get [lindex $cells end] outline] 3] + $gap + ([dict get $first bottom] - $oy0)}]
         }
+        set xmax [expr {max($xmax, $xbase)}]
         incr row
     }
     return $ybase
@@ -389,14 +394,14 @@ proc well_array {model x y pairs isolated} {
 
 # MAIN STAGE
 
-row_begin tails 0
+row_begin tails 0 0 3
 mos xtail_n sg13_lv_nmos 4 2 5 tn vbn vss vss
 mos xtail_c sg13_lv_nmos 4 2 1 tn vcmfb vss vss
 mos xcn_n sg13_lv_nmos 5 0.5 2 outn vbcn kn_n vss
 mos xcn_p sg13_lv_nmos 5 0.5 2 outp vbcn kn_p vss
 set y [row_end]
 
-row_begin nmos_switches $y
+row_begin nmos_switches 0 $y 3
 foreach path {l r} {
     mos xss_n_$path sg13_lv_nmos 2 0.13 1 sn_$path gate_$path tn vss
     mos xsd_n_${path}_p sg13_lv_nmos 2 0.13 1 dn_${path}_p drain_$path kn_n vss
@@ -414,7 +419,7 @@ foreach path {l r} {
 set y [well_array sg13_hv_nmos 0 $y [list [list $nmos_l $nmos_r] [list $nmos_r $nmos_l]] 1]
 set y [well_array sg13_hv_pmos 0 [expr {$y + 3.0}] [list [list $pmos_l $pmos_r] [list $pmos_r $pmos_l]] 0]
 
-row_begin pmos_switches [expr {$y + 2.0}]
+row_begin pmos_switches 0 [expr {$y + 2.0}] 3
 foreach path {l r} {
     mos xss_p_$path sg13_lv_pmos 4 0.13 1 sp_$path gate_${path}_b tp vdd
     mos xsd_p_${path}_p sg13_lv_pmos 4 0.13 1 dp_${path}_p drain_${path}_b kp_n vdd
@@ -425,16 +430,20 @@ foreach path {l r} {
 }
 set y [row_end]
 
-row_begin pmos_tails $y
+row_begin pmos_tails 0 $y 3
 mos xtail_p sg13_lv_pmos 8 2 6 tp ibias vdd vdd
 mos xcp_n sg13_lv_pmos 5 0.5 4 outn vbcp kp_n vdd
 mos xcp_p sg13_lv_pmos 5 0.5 4 outp vbcp kp_p vdd
 set y [row_end]
 
 # BIAS CHAIN AND LEVEL SHIFTERS
-# Kept apart from the stage so that it can be redrawn on its own.
+# Kept apart from the stage, in a column of its own to the right of the spines, so that it can
+# be redrawn on its own.
 
-row_begin bias $y
+set xright [expr {$xmax + 4.0 + $spine_count * $pitch}]
+set y 0
+
+row_begin bias $xright $y 5
 mos xbias sg13_lv_pmos 8 2 1 ibias ibias vdd vdd
 mos xbn_src sg13_lv_pmos 8 2 1 vbn ibias vdd vdd
 mos xbn sg13_lv_nmos 4 2 1 vbn vbn vss vss
@@ -444,7 +453,7 @@ mos xfcp sg13_lv_nmos 0.15 20 1 vdd tp vbcp vss
 mos xfcp_snk sg13_lv_nmos 0.4 2 1 vbcp vbn vss vss
 set y [row_end]
 
-row_begin vmic_bias $y
+row_begin vmic_bias $xright $y 5
 mos xbm_snk sg13_lv_nmos 0.4 2 1 bm_x vbn vss vss
 mos xbm_cas sg13_hv_nmos 1 1 1 vbm vdd bm_x vss
 mos xbm sg13_hv_pmos 4 8 1 vbm vbm vmic vmic
@@ -454,7 +463,7 @@ mos xs1_src_n sg13_hv_pmos 2 8 1 an vbm vmic vmic
 mos xs1_n sg13_hv_pmos 8 4 1 vss inn an an
 set y [row_end]
 
-row_begin followers $y
+row_begin followers $xright $y 5
 mos xs2_p_p sg13_hv_nmos 2 8 1 vdd ap bpp vss
 mos xs2_p_p_snk sg13_lv_nmos 0.4 4 1 bpp vbn vss vss
 mos xs2_p_n sg13_hv_nmos 2 8 1 vdd an bpn vss
@@ -463,38 +472,39 @@ mos xs2_n_p_snk sg13_lv_nmos 0.4 4 1 bnp vbn vss vss
 mos xs2_n_n_snk sg13_lv_nmos 0.4 4 1 bnn vbn vss vss
 set y [row_end]
 
-row_begin long_followers $y
-mos xs2_n_p sg13_lv_nmos 0.3 80 1 vdd ap bnp vss
-mos xs2_n_n sg13_lv_nmos 0.3 80 1 vdd an bnn vss
-set y [row_end]
+foreach side {p n} {
+    row_begin long_follower_$side $xright $y 5
+    mos xs2_n_$side sg13_lv_nmos 0.3 80 1 vdd a$side bn$side vss
+    set y [row_end]
+}
 
 # The kit's generator stops at 30 um a side, so each 36.5 um square is four of 18.25 um.
-row_begin decoupling_top $y
+row_begin decoupling_top $xright $y 5
 for {set k 0} {$k < 4} {incr k} {mim xdec_p_$k 18.25 18.25 vdd ibias}
 mim xdec_cp 18.3 18.3 vdd vbcp
 set y [row_end]
 
-row_begin decoupling_bottom $y
+row_begin decoupling_bottom $xright $y 5
 for {set k 0} {$k < 4} {incr k} {mim xdec_n_$k 18.25 18.25 vbn vss}
 mim xdec_cn 18.3 18.3 vbcn vss
 set y [row_end]
 
 # SPINES
-# One M4 spine a net at the right; every track and strap runs to its own spine.
 
 set xspine [expr {$xmax + 2.0}]
 set spines [dict create]
 foreach item $straps {
-    lassign $item net ytrack xstart
+    lassign $item net ytrack xlow xhigh layer
     if {![dict exists $spines $net]} {
         dict set spines $net [list $xspine $ytrack $ytrack]
         set xspine [expr {$xspine + $pitch}]
     }
     lassign [dict get $spines $net] x low high
     dict set spines $net [list $x [expr {min($low, $ytrack)}] [expr {max($high, $ytrack)}]]
-    hwire m3 $ytrack $xstart $x
-    stack $x $ytrack 3 4
+    hwire m$layer $ytrack [expr {min($xlow, $x)}] [expr {max($xhigh, $x)}]
+    if {$layer == 3} {stack $x $ytrack 3 4} else {stack $x $ytrack 4 5}
 }
+if {$xspine > $xright - 1.0} {error "[dict size $spines] spines do not fit between the columns"}
 dict for {net spine} $spines {
     lassign $spine x low high
     vwire m4 $x $low [expr {$high + 1.0}]
