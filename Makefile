@@ -2,13 +2,31 @@ CONFIG := signoff/preamp.toml
 BENCHES := supply gain noise thd highpass psrr cmfb_loop diff_loop cmfb_sweep leakage ripple system startup
 PYTHON ?= python3
 
-.PHONY: all views typical check signoff test pending clean
+.PHONY: all views layout picture typical check signoff test pending clean
 
 all: views typical
 
 include rtl/rules.mk
 
-views: phasegen build/bench/edges.inc
+views: phasegen build/bench/edges.inc layout
+
+# INPUT STAGE LAYOUT
+# Magic runs in the build folder, where the generated device cells land.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout: build/inamp/inamp.gds
+
+build/inamp/inamp.gds: layout/inamp.tcl
+	rm -rf build/inamp
+	mkdir -p build/inamp
+	cd build/inamp && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/inamp.tcl < /dev/null > magic.log 2>&1
+	@test -s $@ || { cat build/inamp/magic.log; exit 1; }
+
+picture: doc/inamp.png
+
+doc/inamp.png: build/inamp/inamp.gds doc/plot_layout.py
+	$(KLAYOUT_PYTHON) doc/plot_layout.py $< inamp $@
 
 # Breakpoints for the clocked benches, up to the longest of them.
 build/bench/edges.inc: bench/edges.py
