@@ -46,12 +46,14 @@ typical: views
 check: views
 	@status=0; \
 	signoff run $(CONFIG) || status=$$?; \
+	signoff run signoff/inamp.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; \
 	$(MAKE) --no-print-directory test || status=1; \
 	exit $$status
 
 signoff: views
 	signoff run $(CONFIG)
+	signoff run signoff/inamp.toml
 
 pending:
 	@echo "Open items (signoff/pending):"
