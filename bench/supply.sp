@@ -9,7 +9,7 @@ xdut vdd 0 vmic micp micn outp outn ibias clk rst_n range trim2 trim1 trim0 prea
 
 .control
 save i(vdd_source) i(vmic_source) xdut.xcore.gnp xdut.xcore.gnn xdut.xcore.gpp xdut.xcore.gpn
-+ xdut.xcore.xamp.sn_l xdut.xcore.xamp.sn_r xdut.xcore.xamp.sp_l xdut.xcore.xamp.sp_r
++ xdut.xcore.sn_l xdut.xcore.sn_r xdut.xcore.sp_l xdut.xcore.sp_r
 tran 100n 50u 0 100n
 
 * CURRENT OVER 5 WHOLE CLOCK PERIODS
@@ -23,10 +23,10 @@ print idd_ua imic_ua
 * Path R is parked a quarter period into a low clock phase, path L a quarter period into a high one
 * (rising edges at 3.571 us plus whole periods).
 * Flat band of the hv devices at 27 C from the kit's PSP cards: -0.90 V (NMOS), +1.07 V (PMOS).
-let vgb_nmos_r = v(xdut.xcore.gnp)-v(xdut.xcore.xamp.sn_r)
-let vgb_pmos_r = v(xdut.xcore.gpp)-v(xdut.xcore.xamp.sp_r)
-let vgb_nmos_l = v(xdut.xcore.gnn)-v(xdut.xcore.xamp.sn_l)
-let vgb_pmos_l = v(xdut.xcore.gpn)-v(xdut.xcore.xamp.sp_l)
+let vgb_nmos_r = v(xdut.xcore.gnp)-v(xdut.xcore.sn_r)
+let vgb_pmos_r = v(xdut.xcore.gpp)-v(xdut.xcore.sp_r)
+let vgb_nmos_l = v(xdut.xcore.gnn)-v(xdut.xcore.sn_l)
+let vgb_pmos_l = v(xdut.xcore.gpn)-v(xdut.xcore.sp_l)
 meas tran park_vgb_nmos_r find vgb_nmos_r at=44.64u
 meas tran park_vgb_pmos_r find vgb_pmos_r at=44.64u
 meas tran park_vgb_nmos_l find vgb_nmos_l at=41.07u

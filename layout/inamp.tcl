@@ -513,7 +513,8 @@ dict for {net spine} $spines {
 # PORT LABELS
 
 foreach port {vdd vss vmic ibias vbn inp inn gnp gnn gpp gpn bnp bnn bpp bpn outp outn vcmfb
-              park_l park_l_b gate_l gate_l_b drain_l drain_l_b park_r park_r_b gate_r gate_r_b drain_r drain_r_b} {
+              park_l park_l_b gate_l gate_l_b drain_l drain_l_b park_r park_r_b gate_r gate_r_b drain_r drain_r_b
+              sn_l sn_r sp_l sp_r} {
     lassign [dict get $spines $port] x low high
     square m4 $x [expr {$high + 0.8}] 0.3
     label $port c metal4

@@ -1,5 +1,6 @@
 .subckt inamp vdd vss vmic ibias vbn inp inn gnp gnn gpp gpn bnp bnn bpp bpn outp outn vcmfb
 + park_l park_l_b gate_l gate_l_b drain_l drain_l_b park_r park_r_b gate_r gate_r_b drain_r drain_r_b
++ sn_l sn_r sp_l sp_r
 
 * INPUT DEVICES, PATH L
 * Weak inversion at 3 uA for gm/Id near 25, 100 um2 each against flicker noise.

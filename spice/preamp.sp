@@ -20,13 +20,30 @@ xcore vdd vss vmic micp micn outp outn outp outn vcmfb vcmfb ibias trim2 trim1 t
 
 * AMPLIFIER
 xamp vdd vss vmic ibias vbn inp inn gnp gnn gpp gpn bnp bnn bpp bpn outp outn cmfb_in
-+ park_l park_l_b gate_l gate_l_b drain_l drain_l_b park_r park_r_b gate_r gate_r_b drain_r drain_r_b inamp
++ park_l park_l_b gate_l gate_l_b drain_l drain_l_b park_r park_r_b gate_r gate_r_b drain_r drain_r_b
++ sn_l sn_r sp_l sp_r inamp
 xcmfb vdd vss outp outn vbn cmfb_out cmfb
 
 * PASSIVES
 xcouple micp micn inp inn gnp gnn gpp gpn couple
 xres vdd vss vmic settle micp micn inp inn fbp fbn bnp bnn bpp bpn gnp gnn gpp gpn pseudo_res
 xfeedback vdd vss inp inn fbp fbn range_hi trim0 trim1 trim2 cfb
+
+* SWITCHED-WELL JUNCTIONS
+* The input pairs' wells follow their common sources, and neither the MOS models nor Magic's
+* extraction carry a well's junction, so each is written in here, where it stays when the drawn
+* stage replaces the schematic. Sizes are those of layout/inamp.tcl. Each path's NMOS pair sits in
+* two isolated p-wells (nBuLay boxes of 19.62 um by 18.48 um, n-tub ring on vdd). Each path's PMOS
+* pair sits in two n-wells of 16.36 um by 15.22 um, which the kit gives nBuLay of its own because
+* they are wider than 3 um, so their junction to the substrate is the kit's nBuLay diode.
+xjn_l1 sn_l vdd vss isolbox w=19.62u l=18.48u
+xjn_l2 sn_l vdd vss isolbox w=19.62u l=18.48u
+xjn_r1 sn_r vdd vss isolbox w=19.62u l=18.48u
+xjn_r2 sn_r vdd vss isolbox w=19.62u l=18.48u
+xjp_l1 sp_l vss ddnwpsub w=16.36u l=15.22u
+xjp_l2 sp_l vss ddnwpsub w=16.36u l=15.22u
+xjp_r1 sp_r vss ddnwpsub w=16.36u l=15.22u
+xjp_r2 sp_r vss ddnwpsub w=16.36u l=15.22u
 
 * WIRE LOAD ESTIMATES
 * Input nodes run from the C_C bank past both C_G banks to the feedback array.
