@@ -32,18 +32,21 @@ xfeedback vdd vss inp inn fbp fbn range_hi trim0 trim1 trim2 cfb
 * SWITCHED-WELL JUNCTIONS
 * The input pairs' wells follow their common sources, and neither the MOS models nor Magic's
 * extraction carry a well's junction, so each is written in here, where it stays when the drawn
-* stage replaces the schematic. Sizes are those of layout/inamp.tcl. Each path's NMOS pair sits in
-* two isolated p-wells (nBuLay boxes of 19.62 um by 18.48 um, n-tub ring on vdd). Each path's PMOS
-* pair sits in two n-wells of 16.36 um by 15.22 um, which the kit gives nBuLay of its own because
-* they are wider than 3 um, so their junction to the substrate is the kit's nBuLay diode.
-xjn_l1 sn_l vdd vss isolbox w=19.62u l=18.48u
-xjn_l2 sn_l vdd vss isolbox w=19.62u l=18.48u
-xjn_r1 sn_r vdd vss isolbox w=19.62u l=18.48u
-xjn_r2 sn_r vdd vss isolbox w=19.62u l=18.48u
-xjp_l1 sp_l vss ddnwpsub w=16.36u l=15.22u
-xjp_l2 sp_l vss ddnwpsub w=16.36u l=15.22u
-xjp_r1 sp_r vss ddnwpsub w=16.36u l=15.22u
-xjp_r2 sp_r vss ddnwpsub w=16.36u l=15.22u
+* stage replaces the schematic. Sizes are those of layout/inamp.tcl: each path's NMOS pair sits in
+* two isolated p-wells (nBuLay boxes of 19.62 um by 18.48 um, n-tub on vdd), its PMOS pair in two
+* n-wells of 16.36 um by 15.22 um, which the kit gives nBuLay because they are wider than 3 um.
+* Each capacitor is the junction charge over the 1 V that the well swings between parked and
+* active, divided by 1 V, from the area and sidewall terms of the kit's isolbox (p-well to n-tub,
+* 306 fF at zero bias) and ddnwpsub (nBuLay to substrate, 53 fF) diode cards. The diodes
+* themselves stopped gmin stepping at fast_hot (doc/notes/well-junctions.md).
+cjn_l1 sn_l vdd 259f
+cjn_l2 sn_l vdd 259f
+cjn_r1 sn_r vdd 259f
+cjn_r2 sn_r vdd 259f
+cjp_l1 sp_l vss 43f
+cjp_l2 sp_l vss 43f
+cjp_r1 sp_r vss 43f
+cjp_r2 sp_r vss 43f
 
 * WIRE LOAD ESTIMATES
 * Input nodes run from the C_C bank past both C_G banks to the feedback array.
