@@ -49,7 +49,8 @@ cjp_r1 sp_r vss 43f
 cjp_r2 sp_r vss 43f
 
 * WIRE LOAD ESTIMATES
-* Input nodes run from the C_C bank past both C_G banks to the feedback array.
+* Wiring between the blocks. The switch lines and every net inside the input stage come with its
+* extracted layout. Input nodes run from the C_C bank past both C_G banks to the feedback array.
 cw_inp inp vss 0.3p
 cw_inn inn vss 0.3p
 cw_gnp gnp vss 50f
@@ -60,16 +61,4 @@ cw_micp micp vss 0.1p
 cw_micn micn vss 0.1p
 cw_outp outp vss 0.1p
 cw_outn outn vss 0.1p
-cw_park_l park_l vss 20f
-cw_park_l_b park_l_b vss 20f
-cw_gate_l gate_l vss 20f
-cw_gate_l_b gate_l_b vss 20f
-cw_drain_l drain_l vss 20f
-cw_drain_l_b drain_l_b vss 20f
-cw_park_r park_r vss 20f
-cw_park_r_b park_r_b vss 20f
-cw_gate_r gate_r vss 20f
-cw_gate_r_b gate_r_b vss 20f
-cw_drain_r drain_r vss 20f
-cw_drain_r_b drain_r_b vss 20f
 .ends preamp_core
