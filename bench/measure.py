@@ -285,6 +285,13 @@ def measure_settle(args):
     time, diff, common = data[:, 0], data[:, 1], data[:, 2]
     if not time[-1] > time[0]:
         raise MeasureError("record has no length")
+    origin = time[0]
+    if args.clock is not None:
+        # The swap glitches are judged as ripple; settling is judged on the clock-period means.
+        if not args.clock > 0:
+            raise MeasureError("--clock must be positive")
+        _, diff = clock_average(time, diff, args.clock, time[0])
+        time, common = clock_average(time, common, args.clock, time[0])
 
     # final common mode, time-weighted over the last 5 %
     tail_start = time[-1] - 0.05 * (time[-1] - time[0])
@@ -297,7 +304,7 @@ def measure_settle(args):
     if not args.cm_low <= final <= args.cm_high:
         raise MeasureError(f"final common mode {final:.4g} V lies outside {args.cm_low:g} to {args.cm_high:g} V")
 
-    settled = time[0]
+    settled = origin
     for value, target, limit in ((diff, 0.0, args.diff), (common, final, args.cm)):
         outside = np.nonzero(np.abs(value - target) > limit)[0]
         if outside.size == 0:
@@ -311,7 +318,7 @@ def measure_settle(args):
 
     if settled > tail_start:
         raise MeasureError("output does not settle before the last 5 % of the record")
-    return [("settle_us", (settled - time[0]) * 1e6)]
+    return [("settle_us", (settled - origin) * 1e6)]
 
 
 def measure_corner(args):
@@ -461,6 +468,7 @@ def build_parser():
     sub.add_argument("--cm-low", type=float, required=True, help="lowest final common mode (V)")
     sub.add_argument("--cm-high", type=float, required=True, help="highest final common mode (V)")
     sub.add_argument("--stop", type=float, help="judge the record up to this time (s) only")
+    sub.add_argument("--clock", type=float, help="judge the means over each period of this clock (Hz)")
 
     sub = add("corner", measure_corner, "high-pass corner below 1 kHz")
     sub.add_argument("--drop", type=float, default=3.0, help="drop from the 1 kHz gain (dB)")

@@ -476,6 +476,30 @@ def test_settle_stop_outside_the_record(tmp_path, stop):
     assert_fails("settle", path, "--diff", 0.01, "--cm", 0.02, "--cm-low", 0.3, "--cm-high", 0.9, "--stop", stop)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_on_clock_period_means(tmp_path, sign):
+    # 30 mV glitches at every edge of a 140 kHz clock on an output that settles after 391 us
+    time = np.linspace(0, 800e-6, 160001)
+    phase = (time * 280e3) % 1
+    glitch = sign * 0.03 * np.exp(-phase / 0.02)
+    diff = 0.5 * np.exp(-time / 100e-6) + glitch
+    common = 0.6 + 2 * glitch
+    path = write_settle(tmp_path / "settle.txt", time, diff, common)
+    options = ["--diff", 0.01, "--cm", 0.02, "--cm-low", 0.3, "--cm-high", 0.9]
+    assert_fails("settle", path, *options)
+    # the glitches' mean, 0.6 mV, moves the 10 mV crossing of the means
+    settled = figures("settle", path, *options, "--clock", 140e3)["settle_us"]
+    assert settled == pytest.approx(100 * math.log(0.5 / (0.01 - sign * 0.0006)), abs=2)
+
+
+@pytest.mark.parametrize("clock", ["0", "-140e3", "1e3"])
+def test_settle_clock_failures(tmp_path, clock):
+    time = np.linspace(0, 600e-6, 6001)
+    path = write_settle(tmp_path / "settle.txt", time, np.zeros_like(time), np.full_like(time, 0.6))
+    assert_fails("settle", path, "--diff", 0.01, "--cm", 0.02, "--cm-low", 0.3, "--cm-high", 0.9,
+                 "--clock", clock)
+
+
 # HIGH-PASS CORNER
 
 @pytest.mark.parametrize("drop", [3.0, 6.0])
