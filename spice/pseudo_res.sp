@@ -11,19 +11,33 @@ xls_up_b settle_hv settle_hv_b vmic vmic sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0
 
 
 * PSEUDO-RESISTORS
-* One diode-connected hv PMOS each, well on the driven end: the channel conducts one way and
-* the drain-well junction the other, with no floating node between two devices.
+* R_B and R_G are one diode-connected hv PMOS each, well on the driven end, with no floating
+* node between two devices. No signal swings across them.
 * R_B
 xrb_p micp micp vmic vmic sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrb_n micn micn vmic vmic sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* R_F
-xrf_p inp inp outn outn sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xrf_n inn inn outp outp sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * R_G, three times longer for 1 TOhm at fast_hot
 xrg_np gnp gnp bnp bnp sg13_hv_pmos w=0.3u l=30u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrg_nn gnn gnn bnn bnn sg13_hv_pmos w=0.3u l=30u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrg_pp gpp gpp bpp bpp sg13_hv_pmos w=0.3u l=30u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrg_pn gpn gpn bpn bpn sg13_hv_pmos w=0.3u l=30u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* R_F
+* The output swings across R_F, so it must conduct alike both ways or the input node creeps off
+* the output's level. The reverse device is the mirror of the forward one, with its well on the
+* quiet node in place of inp, because a well on inp would leak into it. The forward device's
+* drain-well junction has no mirror, and the short channel keeps its share of the current small.
+xrf_p_forward inp inp outn outn sg13_hv_pmos w=0.3u l=5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrf_p_reverse outn outn inp quiet sg13_hv_pmos w=0.3u l=5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrf_n_forward inn inn outp outp sg13_hv_pmos w=0.3u l=5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrf_n_reverse outp outp inn quiet sg13_hv_pmos w=0.3u l=5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* QUIET NODE
+* vdd/2 with no signal, as the output common mode and the input nodes sit. It is the CMFB's vcm
+* divider again, each device with its well on its own source so the two halves match. A weaker
+* hv divider of 0.3/10 um stopped the operating point at fast_hot.
+xquiet_top quiet quiet vdd vdd sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xquiet_bottom vss vss quiet quiet sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * R_B SETTLE SWITCHES
 * Off only at VGS = 0 with both ends at vmic, so four long devices are stacked.

@@ -15,9 +15,11 @@ level is set by leakage over minutes, which Newton cannot resolve in one step.
 
 ## Fix
 - Each pseudo-resistor is now one diode-connected hv PMOS with its well on the driven end, so the
-  channel conducts one way and the drain-well junction the other, with no floating node.
+  channel conducts one way and the drain-well junction the other, with no floating node. R_F has
+  since become two such devices in antiparallel, still with no node of its own (note "R_F under
+  the output swing").
 - Every bench that needs an operating point holds each pseudo-resistor's two ends together in
   DC, as the settle switches leave them: 1e22 H in AC runs, and in transients a switch that opens
   1 ns after the start (a 1e22 H inductor made the transient matrix unsolvable at the first step).
 - The offset that leakage puts on each teraohm node is judged apart, in `bench/leakage.sp`, from
-  the leakage current with the node held and the small-signal resistance at 0.1 uHz.
+  the leakage current with the node held and the conductance from a 1 mV step of the holder.
