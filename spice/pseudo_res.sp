@@ -55,8 +55,15 @@ xsb_n4 sb_n_3 settle_hv_b micn vmic sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102
 * R_F AND R_G SETTLE SWITCHES
 * Minimum width keeps the drain junction, the only biased junction on each
 * high-ohmic node, small. The long channel keeps them off at 0.1 V.
-xsf_p outn settle_hv inp vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsf_n outp settle_hv inn vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* With settle held, the R_F switch and the input node's capacitance put a pole into the
+* differential loop, near 1 MHz with the switch alone. A long device held on by vmic, 1.2 to
+* 1.6 MOhm, moves that pole and its zero well below the loop's crossover and still settles the
+* node with a time constant of some 10 us. It never switches, so it adds no charge at the
+* release of settle. The kit's rhigh in its place stopped the operating point at fast_hot.
+xsf_p settle_outn settle_hv inp vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsf_n settle_outp settle_hv inn vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsf_p_series outn vmic settle_outn vss sg13_hv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsf_n_series outp vmic settle_outp vss sg13_hv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsg_np bnp settle_hv gnp vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsg_nn bnn settle_hv gnn vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsg_pp bpp settle_hv gpp vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
