@@ -15,27 +15,28 @@ vinject probe control_out dc 0 ac {probe_v}
 iinject 0 probe dc 0 ac {probe_i}
 vsense probe control_in 0
 
+.options keepopinfo
+
 .control
+* The operating point of each AC run is kept (keepopinfo), and the probe is switched with alter,
+* so each range needs two operating points instead of three.
 set wr_singlescale
 set wr_vecnames
 foreach level 1 0
   alterparam range = $level
-  alterparam probe_v = 1
-  alterparam probe_i = 0
   reset
-  op
+  ac dec 20 10 1g
+  let voltage_ratio = -v(control_out)/v(probe)
+  set voltage_plot = $curplot
+  setplot previous
   let settle_v = v(xdut.settle)
   let range_hi_v = v(xdut.range_hi)
   print settle_v range_hi_v
   if settle_v > v(vdd)/2 | abs(range_hi_v - v(range)) > v(vdd)/2
     echo "Error: the phase generator is not in its finished state"
   end
-  ac dec 20 10 1g
-  let voltage_ratio = -v(control_out)/v(probe)
-  set voltage_plot = $curplot
-  alterparam probe_v = 0
-  alterparam probe_i = 1
-  reset
+  alter vinject ac=0
+  alter iinject ac=1
   ac dec 20 10 1g
   let current_ratio = i(vinject)/i(vsense)
   let voltage_ratio = {$voltage_plot}.voltage_ratio
@@ -45,6 +46,8 @@ foreach level 1 0
   else
     wrdata loop_low.txt loop_gain
   end
+  alter vinject ac=1
+  alter iinject ac=0
 end
 .endc
 .end

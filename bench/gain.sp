@@ -2,6 +2,9 @@ gain: 1 kHz gain of both ranges on both paths after the trim search
 .include fixture.inc
 xdut vdd 0 vmic micp micn outp outn ibias clk rst_n range trim2 trim1 trim0 preamp
 
+* Each AC run keeps its operating point (keepopinfo) for the finished-state check.
+.options keepopinfo
+
 .control
 * TRIM SEARCH, HIGH RANGE, PATH L
 * The gain falls as the code rises, so the search walks from code 4 towards 9.6 dB and stops
@@ -44,14 +47,16 @@ foreach path 0 1
     alterparam clock_high = $path
     alterparam range = $level
     reset
-    op
+    ac lin 1 1k 1k
+    set gain_plot = $curplot
+    setplot previous
     let settle_v = v(xdut.settle)
     let range_hi_v = v(xdut.range_hi)
     print settle_v range_hi_v
     if settle_v > v(vdd)/2 | abs(range_hi_v - v(range)) > v(vdd)/2
       echo "Error: the phase generator is not in its finished state"
     end
-    ac lin 1 1k 1k
+    setplot $gain_plot
     if $level = 1
       let high_db = db(v(outp)-v(outn))
       print high_db

@@ -19,27 +19,30 @@ iinject_n 0 probe_n dc 0 ac {-probe_i/2}
 vsense_p probe_p feed_p 0
 vsense_n probe_n feed_n 0
 
+.options keepopinfo
+
 .control
+* The operating point of each AC run is kept (keepopinfo), and the probe is switched with alter,
+* so each range needs two operating points instead of three.
 set wr_singlescale
 set wr_vecnames
 foreach level 1 0
   alterparam range = $level
-  alterparam probe_v = 1
-  alterparam probe_i = 0
   reset
-  op
+  ac dec 20 10 1g
+  let voltage_ratio = -(v(outp)-v(outn))/(v(probe_p)-v(probe_n))
+  set voltage_plot = $curplot
+  setplot previous
   let settle_v = v(xdut.settle)
   let range_hi_v = v(xdut.range_hi)
   print settle_v range_hi_v
   if settle_v < v(vdd)/2 | abs(range_hi_v - v(range)) > v(vdd)/2
     echo "Error: settle is not held or range_hi does not follow range"
   end
-  ac dec 20 10 1g
-  let voltage_ratio = -(v(outp)-v(outn))/(v(probe_p)-v(probe_n))
-  set voltage_plot = $curplot
-  alterparam probe_v = 0
-  alterparam probe_i = 1
-  reset
+  alter vinject_p ac=0
+  alter vinject_n ac=0
+  alter iinject_p ac=0.5
+  alter iinject_n ac=-0.5
   ac dec 20 10 1g
   let current_ratio = (i(vinject_p)-i(vinject_n))/(i(vsense_p)-i(vsense_n))
   let voltage_ratio = {$voltage_plot}.voltage_ratio
@@ -49,6 +52,10 @@ foreach level 1 0
   else
     wrdata loop_low.txt loop_gain
   end
+  alter vinject_p ac=0.5
+  alter vinject_n ac=-0.5
+  alter iinject_p ac=0
+  alter iinject_n ac=0
 end
 .endc
 .end
