@@ -99,3 +99,10 @@ rkeep_reset xdut.xphase.xreset_n_reg.net5 keep_high 10
 * ADC INPUT LOAD
 cload_p outp 0 2p
 cload_n outn 0 2p
+
+* GATE-LEVEL SERVOS
+* Gmin stepping at fast_hot lost its way in the two high-gain servo loops of the input stage;
+* starting them near their solution lets it finish.
+.nodeset v(xdut.xcore.xamp.rep_bn)=0.75 v(xdut.xcore.xamp.rep_tn)=0.2 v(xdut.xcore.servo_n)=0.22
+.nodeset v(xdut.xcore.xamp.rep_bp)=0.4 v(xdut.xcore.xamp.rep_tp)={vdd-0.2} v(xdut.xcore.servo_p)={vdd-0.3}
+.nodeset v(xdut.xcore.xamp.level_p)=0.15

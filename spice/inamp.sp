@@ -1,4 +1,5 @@
-.subckt inamp vdd vss vmic ibias vbn inp inn gnp gnn gpp gpn bnp bnn bpp bpn outp outn vcmfb
+.subckt inamp vdd vss vmic ibias vbn_cmfb inp inn gnp gnn gpp gpn bnp bnn bpp bpn outp outn vcmfb
++ servo_n_out servo_n_in servo_p_out servo_p_in
 + park_l park_l_b gate_l gate_l_b drain_l drain_l_b park_r park_r_b gate_r gate_r_b drain_r drain_r_b
 
 * INPUT DEVICES, PATH L
@@ -61,6 +62,13 @@ xbias ibias ibias vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=
 xbn_src vbn ibias vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xbn vbn vbn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* CMFB TAIL BIAS
+* The CMFB amplifier's 0.25 um tails and 0.5 um mirror diode sit in weak inversion, where
+* narrow channels shift the threshold with temperature. A diode of 0.2 um fingers makes the
+* balance current of that amplifier follow what the main tails leave to it at every corner.
+xbc_src vbn_cmfb ibias vdd vdd sg13_lv_pmos w=8u l=13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xbc vbn_cmfb vbn_cmfb vss vss sg13_lv_nmos w=0.8u l=2u ng=4 as=0.212p ad=0.152p ps=3.32u pd=2.32u
+
 * BIAS LINE DECOUPLING
 * Each path swap kicks the tail and cascode nodes, and through the tails' overlap capacitance
 * the bias lines; its size is a first guess, not yet set from a kick measurement.
@@ -73,32 +81,92 @@ xdec_cp vdd vbcp cap_cmim w=18.3u l=18.3u
 * The cascode gates follow the tail nodes, so the input devices keep their drain-source
 * voltage wherever the level shifters put the gates.
 xfcn_src vbcn ibias vdd vdd sg13_lv_pmos w=0.8u l=2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xfcn vss tn vbcn vbcn sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xfcp vdd tp vbcp vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xfcp_snk vbcp vbn vss vss sg13_lv_nmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xfcn vss tn vbcn vbcn sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfcp vdd tp vbcp vss sg13_lv_nmos w=0.15u l=26u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfcp_snk vbcp small vss vss sg13_lv_nmos w=2u l=16u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
 * VMIC BIAS
 * The hv cascode keeps the lv sink below its rating.
-xbm_snk bm_x vbn vss vss sg13_lv_nmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xbm_snk bm_x small vss vss sg13_lv_nmos w=2u l=16u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 xbm_cas vbm vdd bm_x vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbm vbm vbm vmic vmic sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* LEVEL SHIFTERS
-* First stage lifts each input node by an hv PMOS gate-source voltage, fed from vmic,
+* LEVEL SHIFTERS, FIRST STAGE
+* Each input node is lifted by an hv PMOS gate-source voltage, fed from vmic,
 * because no follower from a mid-supply node fits between the 1.08 V rails.
 xs1_src_p ap vbm vmic vmic sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs1_p vss inp ap ap sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xs1_src_n an vbm vmic vmic sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs1_n vss inn an an sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* Second stage steps down to the NMOS gate level (long lv follower) and the PMOS gate level (hv follower).
-* Areas are set by mismatch, since a shifter's offset reaches the output at the loop's DC gain.
-xs2_n_p vdd ap bnp vss sg13_lv_nmos w=0.3u l=80u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xs2_n_p_snk bnp vbn vss vss sg13_lv_nmos w=0.4u l=4u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xs2_n_n vdd an bnn vss sg13_lv_nmos w=0.3u l=80u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xs2_n_n_snk bnn vbn vss vss sg13_lv_nmos w=0.4u l=4u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xs2_p_p vdd ap bpp vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs2_p_p_snk bpp vbn vss vss sg13_lv_nmos w=0.4u l=4u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xs2_p_n vdd an bpn vss sg13_hv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs2_p_n_snk bpn vbn vss vss sg13_lv_nmos w=0.4u l=4u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* LEVEL SHIFTERS, SECOND STAGE
+* Followers down to the gate levels. Their sinks are set by the gate-level servos below,
+* so each follower's gate-source voltage is whatever puts its tail at its target.
+xs2_n_p vdd ap bnp vss sg13_lv_nmos w=0.5u l=55u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs2_n_p_snk bnp servo_n_in vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2_n_n vdd an bnn vss sg13_lv_nmos w=0.5u l=55u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs2_n_n_snk bnn servo_n_in vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The PMOS gates sit 1.16 V below ap at slow_cold and 0.5 V below at fast_hot, a span that
+* only an lv follower moving from weak into strong inversion covers.
+xs2_p_p vdd ap bpp bpp sg13_lv_nmos w=0.5u l=160u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs2_p_p_snk bpp level_p vss vss sg13_lv_nmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xs2_p_n vdd an bpn bpn sg13_lv_nmos w=0.5u l=160u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs2_p_n_snk bpn level_p vss vss sg13_lv_nmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* SMALL BIAS CURRENTS
+* Copies of ibias below 1 uA keep the 8 um PMOS finger and lengthen it, and NMOS copies come from
+* a diode of their own unit. Narrower copies, or copies of vbn, which sits in weak inversion,
+* were off by up to a factor of 2.5 over the corners.
+xsmall_src small ibias vdd vdd sg13_lv_pmos w=8u l=20u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 0.1 uA
+xsmall small small vss vss sg13_lv_nmos w=2u l=16u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; two 50 nA units
+
+* GATE-LEVEL REPLICAS
+* Followers from both first stages copy the common level of the shifter outputs onto
+* three fingers of each input device, which run on one tail finger at the density of the pair.
+xrn_p vdd ap rep_bn vss sg13_lv_nmos w=0.5u l=55u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrn_n vdd an rep_bn vss sg13_lv_nmos w=0.5u l=55u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrn_snk rep_bn servo_n_in vss vss sg13_lv_nmos w=2u l=20u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xrn_in vdd rep_bn rep_tn rep_tn sg13_hv_nmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+xrn_tail rep_tn vbn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrp_p vdd ap rep_bp rep_bp sg13_lv_nmos w=0.5u l=160u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrp_n vdd an rep_bp rep_bp sg13_lv_nmos w=0.5u l=160u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrp_snk rep_bp level_p vss vss sg13_lv_nmos w=16u l=16u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xrp_in vss rep_bp rep_tp rep_tp sg13_hv_pmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+xrp_tail rep_tp ibias vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* TAIL TARGETS
+* The difference of two gate-source voltages at a large density ratio follows the tails'
+* saturation voltage, about 4.6 kT/q, with a margin that stays near constant over the corners.
+xtn_src tn_ref ibias vdd vdd sg13_lv_pmos w=8u l=11u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xtn_diode tn_ref tn_ref vss vss sg13_lv_nmos w=0.8u l=1.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xtn_follow vdd tn_ref target_n vss sg13_lv_nmos w=60u l=2u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+xtn_snk target_n small vss vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtp_snk tp_ref small vss vss sg13_lv_nmos w=6u l=16u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+xtp_diode tp_ref tp_ref vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xtp_follow vss tp_ref target_p vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+xtp_src target_p ibias vdd vdd sg13_lv_pmos w=8u l=40u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* NMOS GATE-LEVEL SERVO
+xsn_tail servo_n_tail ibias vdd vdd sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_sense servo_n_mirror rep_tn servo_n_tail vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsn_ref servo_n_out target_n servo_n_tail vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsn_diode servo_n_mirror servo_n_mirror vss vss sg13_lv_nmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsn_mirror servo_n_out servo_n_mirror vss vss sg13_lv_nmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsn_comp servo_n_out vss cap_cmim w=36.5u l=36.5u ; 2 pF
+
+* PMOS GATE-LEVEL SERVO
+* A PMOS pair takes the levels near vdd because its tail runs from vmic, and the output
+* steers the current of a diode that the PMOS-gate sinks copy, since no amplifier output
+* reaches their gate level, 40 mV at fast_hot. The mirror is cascoded because its diode sits
+* 0.9 V below the output at fast_hot, which cost 11 mV of offset without the cascode.
+xsp_tail servo_p_tail vbm vmic vmic sg13_hv_pmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsp_ref servo_p_mirror target_p servo_p_tail servo_p_tail sg13_lv_pmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsp_sense servo_p_out rep_tp servo_p_tail servo_p_tail sg13_lv_pmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsp_diode_cas servo_p_mirror servo_p_mirror servo_p_low vss sg13_lv_nmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp_diode servo_p_low servo_p_low vss vss sg13_lv_nmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp_mirror_cas servo_p_out servo_p_mirror servo_p_fold vss sg13_lv_nmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp_mirror servo_p_fold servo_p_low vss vss sg13_lv_nmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp_comp vdd servo_p_out cap_cmim w=44.67u l=44.67u ; 3 pF
+xlp_src level_p servo_p_in vdd vdd sg13_lv_pmos w=4u l=32u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlp_diode level_p level_p vss vss sg13_lv_nmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 .ends inamp

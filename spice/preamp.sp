@@ -20,6 +20,7 @@ xcore vdd vss vmic micp micn outp outn outp outn vcmfb vcmfb ibias trim2 trim1 t
 
 * AMPLIFIER
 xamp vdd vss vmic ibias vbn inp inn gnp gnn gpp gpn bnp bnn bpp bpn outp outn cmfb_in
++ servo_n servo_n servo_p servo_p
 + park_l park_l_b gate_l gate_l_b drain_l drain_l_b park_r park_r_b gate_r gate_r_b drain_r drain_r_b inamp
 xcmfb vdd vss outp outn vbn cmfb_out cmfb
 
