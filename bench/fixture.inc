@@ -100,9 +100,14 @@ rkeep_reset xdut.xphase.xreset_n_reg.net5 keep_high 10
 cload_p outp 0 2p
 cload_n outn 0 2p
 
-* GATE-LEVEL SERVOS
-* Gmin stepping at fast_hot lost its way in the two high-gain servo loops of the input stage;
-* starting them near their solution lets it finish.
+* INPUT STAGE AND GATE-LEVEL SERVOS
+* Gmin stepping at fast_hot lost its way in 3 of 20 mismatch samples between the high-gain
+* servo loops of the gate bias and the stage they bias. Starting the stage and both servos
+* near their solution let every sample converge.
 .nodeset v(xdut.xcore.xamp.rep_bn)=0.75 v(xdut.xcore.xamp.rep_tn)=0.2 v(xdut.xcore.servo_n)=0.22
-.nodeset v(xdut.xcore.xamp.rep_bp)=0.4 v(xdut.xcore.xamp.rep_tp)={vdd-0.2} v(xdut.xcore.servo_p)={vdd-0.3}
+.nodeset v(xdut.xcore.xamp.rep_bp)={vdd-0.8} v(xdut.xcore.xamp.rep_tp)={vdd-0.2} v(xdut.xcore.servo_p)={vdd-0.3}
 .nodeset v(xdut.xcore.xamp.level_p)=0.15
+.nodeset v(xdut.xcore.bnp)=0.75 v(xdut.xcore.bnn)=0.75 v(xdut.xcore.gnp)=0.75 v(xdut.xcore.gnn)=0.75
+.nodeset v(xdut.xcore.bpp)={vdd-0.8} v(xdut.xcore.bpn)={vdd-0.8} v(xdut.xcore.gpp)={vdd-0.8} v(xdut.xcore.gpn)={vdd-0.8}
+.nodeset v(xdut.xcore.xamp.tn)=0.2 v(xdut.xcore.xamp.tp)={vdd-0.2}
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xcore.inp)={vdd/2} v(xdut.xcore.inn)={vdd/2}
