@@ -1,5 +1,7 @@
 bias_startup: gate bias of the input stage from the supply and microphone bias ramps, clock held low, settle asserted
 .param vdd=1.2 vmic=3.3
+* Gear at reltol=1e-3, as in the start-up bench.
+.options reltol=1e-3
 
 .include ../spice/preamp.sp
 
@@ -33,7 +35,7 @@ cload_n outn 0 2p
 
 .control
 save outp outn xdut.xcore.xamp.tn xdut.xcore.xamp.tp xdut.xcore.servo_n xdut.xcore.servo_p xdut.settle
-tran 100n 300u 0 200n
+tran 100n 300u 0 100n
 let settle_v = v(xdut.settle)
 meas tran settle_end find settle_v at=300u
 print settle_end

@@ -166,7 +166,10 @@ xsp_diode_cas servo_p_mirror servo_p_mirror servo_p_low vss sg13_lv_nmos w=1u l=
 xsp_diode servo_p_low servo_p_low vss vss sg13_lv_nmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsp_mirror_cas servo_p_out servo_p_mirror servo_p_fold vss sg13_lv_nmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsp_mirror servo_p_fold servo_p_low vss vss sg13_lv_nmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsp_comp vdd servo_p_out cap_cmim w=44.67u l=44.67u ; 3 pF
+* Referred to vss so that the supply ramp leaves the servo output low and the PMOS gates
+* below their level, where the stage runs. Referred to vdd, it held the PMOS input devices off
+* at slow_cold until 130 us while the output slewed down.
+xsp_comp servo_p_out vss cap_cmim w=44.67u l=44.67u ; 3 pF
 xlp_src level_p servo_p_in vdd vdd sg13_lv_pmos w=4u l=32u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xlp_diode level_p level_p vss vss sg13_lv_nmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 .ends inamp
