@@ -13,6 +13,13 @@ ibias_sink ibias 0 pwl(0 0 10u 0 20u 1u)
 rbias_out ibias 0 1g
 cbias_out ibias 0 1p
 
+* STEPS DURING THE SUPPLY RAMP
+* The corners of this source force 25 ns steps until 12 us. With only the 100 ns maximum step,
+* slow_cold stopped with "timestep too small" near 4 us, where the phase generator's latches
+* resolve at 0.44 V of supply.
+vramp_marks ramp_marks 0 pulse(0 1m 0 25n 25n 25n 100n 120)
+rramp_marks ramp_marks 0 1k
+
 * LOGIC INPUTS, CLOCK HELD LOW
 * Without clock edges the settle count never ends, so every settle switch stays on.
 vclock clock_drive 0 0

@@ -164,8 +164,8 @@ xsp_ref servo_p_mirror target_p servo_p_tail servo_p_tail sg13_lv_pmos w=2u l=16
 xsp_sense servo_p_out rep_tp servo_p_tail servo_p_tail sg13_lv_pmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsp_diode_cas servo_p_mirror servo_p_mirror servo_p_low vss sg13_lv_nmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsp_diode servo_p_low servo_p_low vss vss sg13_lv_nmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsp_mirror_cas servo_p_out servo_p_mirror servo_p_fold vss sg13_lv_nmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsp_mirror servo_p_fold servo_p_low vss vss sg13_lv_nmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp_mirror_cas servo_p_out servo_p_mirror servo_p_out_low vss sg13_lv_nmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp_mirror servo_p_out_low servo_p_low vss vss sg13_lv_nmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * Referred to vss so that the supply ramp leaves the servo output low and the PMOS gates
 * below their level, where the stage runs. Referred to vdd, it held the PMOS input devices off
 * at slow_cold until 130 us while the output slewed down.
