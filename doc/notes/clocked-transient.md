@@ -46,3 +46,13 @@ stopped at 4.3 us, before any clock edge), and with 400 ps steps it stopped at 4
 `ibias`. The bench's ideal 1 uA sink ramped with vdd and asked more current than the bias diode
 passes below its threshold. With the bias current ramping from 10 to 20 us, after the supply, and
 the clock starting two periods after the ramp, slow_cold settles in 490 us in the whole CI run.
+
+## Startup with the replica gate bias
+With the replica gate bias, `startup` at slow_cold stopped with "timestep too small" at
+4.09 us, reported at node `ibias`. A run that saved every node showed the phase generator's
+delay line and registers resolving in that step, at 0.44 V of supply. Small changes elsewhere
+(the servo capacitor's reference, a 1 GOhm resistor on a servo node) moved the stop between
+4.0 and 4.3 us without removing it, and `bias_startup` stopped the same way with a 100 ns
+maximum step. `startup` and `bias_startup` now carry a pulse source whose corners force 25 ns
+steps until 12 us. With it the failing deck and two of its variants ran through 30 us, and
+`bias_startup` ran through at all three corners.

@@ -36,3 +36,14 @@ fast_hot and samples 2 and 6 of `psrr`, so the limit stays at 200. In a sweep of
 sizes, one fast_hot operating point also failed. The next step is to find the node that keeps
 Newton from converging even from the solved operating point, which it failed to do at fast_hot
 with every analog node set to its solution by `.nodeset`.
+
+## Gate-level servos
+With the replica gate bias, the held-clock operating point at fast_hot failed in 3 of 20
+mismatch samples of `bias` (samples 17, 18 and 20): dynamic and true gmin stepping, source
+stepping and the transient fallback all failed. The same samples converged with no starting
+point for the servo nodes, and also with one for the stage nodes as well, so the failures come
+from where gmin stepping starts. `bench/fixture.inc` now sets both servos and the stage (gate
+levels, tail nodes, input and output nodes) near their solution, in terms of `vdd`. With that,
+all 60 samples of `bias` at the three corners converged, and so did the held-clock runs made
+since: `psrr` over 20 samples and `gain`, `noise`, `cmfb_loop` and `diff_loop` without mismatch
+at the three corners, and `thd` at tt.

@@ -14,9 +14,9 @@ supply (NMOS gates need +0.08 V at tt, +0.25 V at slow_cold and -0.09 V at fast_
 input node; PMOS gates -0.13, -0.33 and +0.06 V).
 
 ## Status
-Open. The next step is a replica of the input devices that sets each shifter's common mode, so
-that the tails keep their headroom at every corner. Until then the corner rows that depend on it
-stand in `signoff/pending`.
+Fixed by the gate bias from replica servos, which has its own note. The tails keep at least
+52.5 mV above PSP's saturation voltage over 20 mismatch samples at every corner (`bias`,
+row `tail_margin`).
 
 ## Resizing the second followers
 We swept the second followers' sizes at equal area and ran the operating point at the three
