@@ -67,7 +67,7 @@ xbn vbn vbn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * narrow channels shift the threshold with temperature. A diode of 0.2 um fingers makes the
 * balance current of that amplifier follow what the main tails leave to it at every corner.
 xbc_src vbn_cmfb ibias vdd vdd sg13_lv_pmos w=8u l=13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xbc vbn_cmfb vbn_cmfb vss vss sg13_lv_nmos w=0.8u l=2u ng=4 as=0.212p ad=0.152p ps=3.32u pd=2.32u
+xbc vbn_cmfb vbn_cmfb vss vss sg13_lv_nmos w=0.8u l=2u ng=4 as=0.212p ad=0.152p ps=3.32u pd=2.32u ; 0.2 um fingers, see above
 
 * BIAS LINE DECOUPLING
 * Each path swap kicks the tail and cascode nodes, and through the tails' overlap capacitance
@@ -81,8 +81,8 @@ xdec_cp vdd vbcp cap_cmim w=18.3u l=18.3u
 * The cascode gates follow the tail nodes, so the input devices keep their drain-source
 * voltage wherever the level shifters put the gates.
 xfcn_src vbcn ibias vdd vdd sg13_lv_pmos w=0.8u l=2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xfcn vss tn vbcn vbcn sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfcp vdd tp vbcp vss sg13_lv_nmos w=0.15u l=26u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfcn vss tn vbcn vbcn sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sets the NMOS input devices 25 to 33 mV above saturation
+xfcp vdd tp vbcp vss sg13_lv_nmos w=0.15u l=26u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 0.15/26 um on 100 nA sets the PMOS input devices 20 to 50 mV above saturation
 xfcp_snk vbcp small vss vss sg13_lv_nmos w=2u l=16u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
 * VMIC BIAS
@@ -102,14 +102,14 @@ xs1_n vss inn an an sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * LEVEL SHIFTERS, SECOND STAGE
 * Followers down to the gate levels. Their sinks are set by the gate-level servos below,
 * so each follower's gate-source voltage is whatever puts its tail at its target.
-xs2_n_p vdd ap bnp vss sg13_lv_nmos w=0.5u l=55u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs2_n_p_snk bnp servo_n_in vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2_n_p vdd ap bnp vss sg13_lv_nmos w=0.5u l=55u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, near weak inversion at 30 to 60 nA
+xs2_n_p_snk bnp servo_n_in vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, so its gate sits above 0.17 V at fast_hot
 xs2_n_n vdd an bnn vss sg13_lv_nmos w=0.5u l=55u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs2_n_n_snk bnn servo_n_in vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * The PMOS gates sit 1.16 V below ap at slow_cold and 0.5 V below at fast_hot, a span that
 * only an lv follower moving from weak into strong inversion covers.
-xs2_p_p vdd ap bpp bpp sg13_lv_nmos w=0.5u l=160u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs2_p_p_snk bpp level_p vss vss sg13_lv_nmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xs2_p_p vdd ap bpp bpp sg13_lv_nmos w=0.5u l=160u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; on its own source, which cuts the current spread over the corners from 14 to 9 times
+xs2_p_p_snk bpp level_p vss vss sg13_lv_nmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; wide enough to stay saturated at 0.15 V with 0.6 uA at slow_cold
 xs2_p_n vdd an bpn bpn sg13_lv_nmos w=0.5u l=160u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs2_p_n_snk bpn level_p vss vss sg13_lv_nmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
@@ -126,28 +126,28 @@ xsmall small small vss vss sg13_lv_nmos w=2u l=16u ng=2 as=0.68p ad=0.38p ps=5.3
 xrn_p vdd ap rep_bn vss sg13_lv_nmos w=0.5u l=55u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrn_n vdd an rep_bn vss sg13_lv_nmos w=0.5u l=55u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrn_snk rep_bn servo_n_in vss vss sg13_lv_nmos w=2u l=20u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-xrn_in vdd rep_bn rep_tn rep_tn sg13_hv_nmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
-xrn_tail rep_tn vbn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrn_in vdd rep_bn rep_tn rep_tn sg13_hv_nmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u ; three fingers of an input device
+xrn_tail rep_tn vbn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one finger of xtail_n
 xrp_p vdd ap rep_bp rep_bp sg13_lv_nmos w=0.5u l=160u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrp_n vdd an rep_bp rep_bp sg13_lv_nmos w=0.5u l=160u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrp_snk rep_bp level_p vss vss sg13_lv_nmos w=16u l=16u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xrp_in vss rep_bp rep_tp rep_tp sg13_hv_pmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
-xrp_tail rep_tp ibias vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrp_in vss rep_bp rep_tp rep_tp sg13_hv_pmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u ; three fingers of an input device
+xrp_tail rep_tp ibias vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; one finger of xtail_p
 
 * TAIL TARGETS
 * The difference of two gate-source voltages at a large density ratio follows the tails'
 * saturation voltage, about 4.6 kT/q, with a margin that stays near constant over the corners.
 xtn_src tn_ref ibias vdd vdd sg13_lv_pmos w=8u l=11u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xtn_diode tn_ref tn_ref vss vss sg13_lv_nmos w=0.8u l=1.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xtn_diode tn_ref tn_ref vss vss sg13_lv_nmos w=0.8u l=1.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 0.2 uA, about 200 times the follower density
 xtn_follow vdd tn_ref target_n vss sg13_lv_nmos w=60u l=2u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
 xtn_snk target_n small vss vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtp_snk tp_ref small vss vss sg13_lv_nmos w=6u l=16u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-xtp_diode tp_ref tp_ref vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xtp_diode tp_ref tp_ref vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; about 0.3 uA
 xtp_follow vss tp_ref target_p vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 xtp_src target_p ibias vdd vdd sg13_lv_pmos w=8u l=40u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * NMOS GATE-LEVEL SERVO
-xsn_tail servo_n_tail ibias vdd vdd sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_tail servo_n_tail ibias vdd vdd sg13_lv_pmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 25 nA
 xsn_sense servo_n_mirror rep_tn servo_n_tail vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsn_ref servo_n_out target_n servo_n_tail vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsn_diode servo_n_mirror servo_n_mirror vss vss sg13_lv_nmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -159,7 +159,7 @@ xsn_comp servo_n_out vss cap_cmim w=36.5u l=36.5u ; 2 pF
 * steers the current of a diode that the PMOS-gate sinks copy, since no amplifier output
 * reaches their gate level, 40 mV at fast_hot. The mirror is cascoded because its diode sits
 * 0.9 V below the output at fast_hot, which cost 11 mV of offset without the cascode.
-xsp_tail servo_p_tail vbm vmic vmic sg13_hv_pmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsp_tail servo_p_tail vbm vmic vmic sg13_hv_pmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 25 nA from vmic
 xsp_ref servo_p_mirror target_p servo_p_tail servo_p_tail sg13_lv_pmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsp_sense servo_p_out rep_tp servo_p_tail servo_p_tail sg13_lv_pmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsp_diode_cas servo_p_mirror servo_p_mirror servo_p_low vss sg13_lv_nmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -170,6 +170,6 @@ xsp_mirror servo_p_out_low servo_p_low vss vss sg13_lv_nmos w=1u l=32u as=0.34p 
 * below their level, where the stage runs. Referred to vdd, it held the PMOS input devices off
 * at slow_cold until 130 us while the output slewed down.
 xsp_comp servo_p_out vss cap_cmim w=44.67u l=44.67u ; 3 pF
-xlp_src level_p servo_p_in vdd vdd sg13_lv_pmos w=4u l=32u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlp_src level_p servo_p_in vdd vdd sg13_lv_pmos w=4u l=32u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; long, to divide the PMOS-gate loop gain
 xlp_diode level_p level_p vss vss sg13_lv_nmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 .ends inamp
