@@ -2,8 +2,12 @@ cmfb_sweep: common-mode sense error of the CMFB amplifier with +/-0.25 V differe
 .param vdd=1.2 vmic=3.3 swing=0 shift=0
 
 vdd_source vdd 0 {vdd}
-ibias_source vdd vbn 1u
-xbias vbn vbn 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Tail bias as the input stage makes it: an 8/13 um copy of the 1 uA bias into four 0.2/2 um
+* fingers.
+ibias_source ibias 0 1u
+xbias ibias ibias vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xbias_copy vbn ibias vdd vdd sg13_lv_pmos w=8u l=13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xbias_diode vbn vbn 0 0 sg13_lv_nmos w=0.8u l=2u ng=4 as=0.212p ad=0.152p ps=3.32u pd=2.32u
 voutp outp 0 {vdd/2+shift+swing}
 voutn outn 0 {vdd/2+shift-swing}
 xcmfb vdd 0 outp outn vbn vcmfb cmfb
