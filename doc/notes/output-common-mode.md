@@ -30,6 +30,10 @@ stacks on both sides leaving less than the 177 mV of peak swing that 250 mVrms n
 | `thd`, first targets | 5.69 % | not run | 3.89 % |
 | `thd`, now | 0.63 % | 0.50 % | 0.94 % |
 
+`cmfb_sweep` now biases the amplifier's tails the same way. Its sensed error at +/-0.25 V per
+side is 6.3, 6.8 and 6.0 mV at tt, slow_cold and fast_hot, against 6.3, 6.5 and 5.3 mV with the
+old 4/2 um diode at 1 uA.
+
 ## Open
 Over the 20 mismatch samples of `bias` the output common mode spreads with a sigma of 22 to
 29 mV (from 509 to 602 mV at slow_cold and 579 to 718 mV at fast_hot), from the CMFB
