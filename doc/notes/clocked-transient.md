@@ -54,5 +54,7 @@ delay line and registers resolving in that step, at 0.44 V of supply. Small chan
 (the servo capacitor's reference, a 1 GOhm resistor on a servo node) moved the stop between
 4.0 and 4.3 us without removing it, and `bias_startup` stopped the same way with a 100 ns
 maximum step. `startup` and `bias_startup` now carry a pulse source whose corners force 25 ns
-steps until 12 us. With it the failing deck and two of its variants ran through 30 us, and
-`bias_startup` ran through at all three corners.
+steps until 12 us. With it the failing deck and two of its variants ran through 30 us,
+`bias_startup` ran through at all three corners, and the whole `startup` run at slow_cold
+settled in 114.3 us with the output common mode ending at 0.534 V (schematic, 1315 s on one
+core, 2026-12-23).

@@ -72,7 +72,9 @@ which pulls the PMOS gates low. Both states keep the stage running while the ser
 their level. With the PMOS capacitor referred to vdd the PMOS gates started high, the PMOS input
 devices stayed off at slow_cold until 130 us, and the output common mode sat at 0.15 V
 (`bias_startup`, slow_cold). The PMOS-gate amplifier runs from `vmic`, so that loop starts once
-`vmic` passes about 1.5 V, 45 us into its 100 us ramp.
+`vmic` passes about 1.5 V, 45 us into its 100 us ramp. The clocked `startup` bench at
+slow_cold settled in 114.3 us, against 489.9 us with the first gate bias, and ended with the
+output common mode at 0.534 V. It was not run at tt or fast_hot.
 
 ## Cost
 The supply current at 1.2 V and 27 C rose from 8.9 to 13.2 uA (`supply`, tt), of which 2 uA
