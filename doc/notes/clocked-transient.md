@@ -67,3 +67,15 @@ The phase outputs of that delay line, from the same deck with 10 ps output steps
 Each phase edge is over five times shorter than the gap to the next, so no two switch transitions
 overlap at either corner. A path's park and drain switches are two taps apart, 1.2 ns at
 fast_hot.
+
+## Startup with the replica gate bias
+With the replica gate bias, `startup` at slow_cold stopped with "timestep too small" at
+4.09 us, reported at node `ibias`. A run that saved every node showed the phase generator's
+delay line and registers resolving in that step, at 0.44 V of supply. Small changes elsewhere
+(the servo capacitor's reference, a 1 GOhm resistor on a servo node) moved the stop between
+4.0 and 4.3 us without removing it, and `bias_startup` stopped the same way with a 100 ns
+maximum step. `startup` and `bias_startup` now carry a pulse source whose corners force 25 ns
+steps until 12 us. With it the failing deck and two of its variants ran through 30 us,
+`bias_startup` ran through at all three corners, and the whole `startup` run at slow_cold
+settled in 114.3 us with the output common mode ending at 0.534 V (schematic, 1315 s on one
+core, 2026-12-23).
