@@ -16,7 +16,8 @@ vmid mid 0 {vdd/2}
 vhigh high 0 {vdd}
 xamp vdd 0 vmic ibias vbn mid mid bnp bnn bpp bpn bnp bnn bpp bpn mid mid vbn
 + servo_n_out servo_n_in servo_p_out servo_p_in
-+ 0 high high 0 high 0 high 0 0 high 0 high inamp
++ 0 high high 0 high 0 high 0 0 high 0 high
++ source_n_l source_n_r source_p_l source_p_r inamp
 
 * MIDDLEBROOK DOUBLE INJECTION AT EACH SERVO OUTPUT
 vinject_n probe_n servo_n_out dc 0 ac {probe_n_v}
