@@ -95,7 +95,7 @@ proc put {instance x y} {
 
 set straps {}
 set xmax 0
-set spine_count 60  ;# room between the columns
+set spine_count 76  ;# room between the columns
 
 proc row_begin {name x y layer} {
     global row
@@ -144,9 +144,11 @@ proc grow_top {y} {
 # The kit's generator gives single-sided gates implant errors next to the guard ring, joined gates
 # Metal2 spacing errors, and narrow devices a guard ring too close to their contacts, so gates are
 # joined here and narrow devices get their ring moved out and their contacts padded.
-proc mos {name model w l nf d gate s b} {
+# An isolated NMOS gets its own p-well in a deep n-well box 2.4 um clear of its ring, tied to vdd.
+proc mos {name model w l nf d gate s b {isolated 0}} {
     global row spacing pitch
-    set narrow [expr {$w < 0.6}]
+    set margin [expr {$isolated ? 2.4 : 0.0}]
+    set narrow [expr {$w < 0.7}]
     set extra [expr {$narrow ? {set_x_to_guard 1.2 set_y_to_guard 0.7 gate_to_polycont 0.32} : {}}]
     box values 0 0 0 0
     magic::gencell sg13g2::$model $name w $w l $l nf $nf guard 1 topc 1 botc 1 conn_gates 0 doports 1 {*}$extra
@@ -163,8 +165,8 @@ proc mos {name model w l nf d gate s b} {
         set second [dict get $found S]
         set gatelabel [dict get $found G]
     }
-    set x [expr {[dict get $row x] + max(0.0, $cx0 - ($rx0 - 0.95))}]
-    set y [dict get $row y]
+    set x [expr {[dict get $row x] + max(0.0, $cx0 - ($rx0 - 0.95)) + ($isolated ? $margin + 0.8 : 0.0)}]
+    set y [expr {[dict get $row y] + ($isolated ? $margin + 0.8 : 0.0)}]
     put $name $x [expr {$y - $ry0 + $cy0}]
     set dx [expr {$x - $cx0}]
     set dy [expr {$y - $ry0}]
@@ -181,9 +183,11 @@ proc mos {name model w l nf d gate s b} {
     set ygbottom [expr {2 * $ycentre - $ygtop}]
 
     # drain and source straps
+    # On a short stripe the straps close in, so that each Via2 keeps its Metal2 end cap.
     if {$nf > 1} {
-        set ydrain [expr {$ystripe - 0.4}]
-        set ysource [expr {$ystripe + 0.4}]
+        set offset [expr {min(0.4, $w / 2.0 - 0.175)}]
+        set ydrain [expr {$ystripe - $offset}]
+        set ysource [expr {$ystripe + $offset}]
     } else {
         set ydrain $ystripe
         set ysource $ystripe
@@ -225,8 +229,14 @@ proc mos {name model w l nf d gate s b} {
     stack $left $bottom 1 4
     drop $b $left $bottom
 
-    grow_top [expr {max($cy1 + $dy, $ygtop + 0.8) + 0.5}]
-    dict set row x [expr {max($cx1 + $dx, $right + 0.2) + $spacing}]
+    if {$isolated} {
+        isolate [expr {$left - $margin}] [expr {$bottom - $margin}] [expr {$right + $margin}] [expr {$top + $margin}]
+        stack [expr {$left - $margin}] [expr {$bottom - $margin}] 1 4
+        drop vdd [expr {$left - $margin}] [expr {$bottom - $margin}]
+    }
+    set edge [expr {$isolated ? $margin + 0.8 : 0.0}]
+    grow_top [expr {max($cy1 + $dy, $ygtop + 0.8, $top + $edge) + 0.5}]
+    dict set row x [expr {max($cx1 + $dx, $right + 0.2, $right + $edge) + $spacing}]
 }
 
 # A MIM capacitor in the current row: the bottom plate is reached through Via4 in its margin,
@@ -417,7 +427,16 @@ foreach path {l r} {
     set pmos_$path [dict create s sp_$path a dp_${path}_p b dp_${path}_n gtop gpp gbottom gpn]
 }
 set y [well_array sg13_hv_nmos 0 $y [list [list $nmos_l $nmos_r] [list $nmos_r $nmos_l]] 1]
-set y [well_array sg13_hv_pmos 0 [expr {$y + 3.0}] [list [list $pmos_l $pmos_r] [list $pmos_r $pmos_l]] 0]
+
+# The replicas run at the input devices' current density, so they sit between the two arrays.
+row_begin replicas 0 [expr {$y + 1.0}] 3
+mos xrn_tail sg13_lv_nmos 4 2 1 rep_tn vbn vss vss
+mos xrn_in sg13_hv_nmos 10 1 3 vdd rep_bn rep_tn rep_tn 1
+mos xrp_in sg13_hv_pmos 10 1 3 vss rep_bp rep_tp rep_tp
+mos xrp_tail sg13_lv_pmos 8 2 1 rep_tp ibias vdd vdd
+set y [row_end]
+
+set y [well_array sg13_hv_pmos 0 [expr {$y + 1.0}] [list [list $pmos_l $pmos_r] [list $pmos_r $pmos_l]] 0]
 
 row_begin pmos_switches 0 [expr {$y + 2.0}] 3
 foreach path {l r} {
@@ -447,46 +466,92 @@ row_begin bias $xright $y 5
 mos xbias sg13_lv_pmos 8 2 1 ibias ibias vdd vdd
 mos xbn_src sg13_lv_pmos 8 2 1 vbn ibias vdd vdd
 mos xbn sg13_lv_nmos 4 2 1 vbn vbn vss vss
+mos xbc_src sg13_lv_pmos 8 13 1 vbn_cmfb ibias vdd vdd
+# four single fingers, since the padded contacts of a narrow finger leave no room between gates
+for {set k 0} {$k < 4} {incr k} {mos xbc_$k sg13_lv_nmos 0.2 2 1 vbn_cmfb vbn_cmfb vss vss}
+mos xsmall_src sg13_lv_pmos 8 20 1 small ibias vdd vdd
+mos xsmall sg13_lv_nmos 1 16 2 small small vss vss
 mos xfcn_src sg13_lv_pmos 0.8 2 1 vbcn ibias vdd vdd
-mos xfcn sg13_lv_pmos 0.5 4 1 vss tn vbcn vbcn
-mos xfcp sg13_lv_nmos 0.15 20 1 vdd tp vbcp vss
-mos xfcp_snk sg13_lv_nmos 0.4 2 1 vbcp vbn vss vss
-set y [row_end]
-
-row_begin vmic_bias $xright $y 5
-mos xbm_snk sg13_lv_nmos 0.4 2 1 bm_x vbn vss vss
+mos xfcn sg13_lv_pmos 1 4 1 vss tn vbcn vbcn
+mos xfcp sg13_lv_nmos 0.15 26 1 vdd tp vbcp vss
+mos xfcp_snk sg13_lv_nmos 1 16 2 vbcp small vss vss
+mos xbm_snk sg13_lv_nmos 1 16 2 bm_x small vss vss
 mos xbm_cas sg13_hv_nmos 1 1 1 vbm vdd bm_x vss
 mos xbm sg13_hv_pmos 4 8 1 vbm vbm vmic vmic
+set y [row_end]
+
+row_begin shifters_and_targets $xright $y 5
 mos xs1_src_p sg13_hv_pmos 2 8 1 ap vbm vmic vmic
 mos xs1_p sg13_hv_pmos 8 4 1 vss inp ap ap
 mos xs1_src_n sg13_hv_pmos 2 8 1 an vbm vmic vmic
 mos xs1_n sg13_hv_pmos 8 4 1 vss inn an an
+mos xtn_src sg13_lv_pmos 8 11 1 tn_ref ibias vdd vdd
+mos xtn_diode sg13_lv_nmos 0.8 1.5 1 tn_ref tn_ref vss vss
+mos xtn_follow sg13_lv_nmos 5 2 12 vdd tn_ref target_n vss
+mos xtn_snk sg13_lv_nmos 1 16 1 target_n small vss vss
+mos xtp_snk sg13_lv_nmos 1 16 6 tp_ref small vss vss
+mos xtp_diode sg13_lv_pmos 0.6 1 1 tp_ref tp_ref vdd vdd
+mos xtp_follow sg13_lv_pmos 5 2 16 vss tp_ref target_p vdd
 set y [row_end]
 
-row_begin followers $xright $y 5
-mos xs2_p_p sg13_hv_nmos 2 8 1 vdd ap bpp vss
-mos xs2_p_p_snk sg13_lv_nmos 0.4 4 1 bpp vbn vss vss
-mos xs2_p_n sg13_hv_nmos 2 8 1 vdd an bpn vss
-mos xs2_p_n_snk sg13_lv_nmos 0.4 4 1 bpn vbn vss vss
-mos xs2_n_p_snk sg13_lv_nmos 0.4 4 1 bnp vbn vss vss
-mos xs2_n_n_snk sg13_lv_nmos 0.4 4 1 bnn vbn vss vss
+row_begin servos $xright $y 5
+mos xsn_sense sg13_lv_pmos 4 4 1 servo_n_mirror rep_tn servo_n_tail vdd
+mos xsn_ref sg13_lv_pmos 4 4 1 servo_n_out target_n servo_n_tail vdd
+mos xsn_diode sg13_lv_nmos 1 32 1 servo_n_mirror servo_n_mirror vss vss
+mos xsn_mirror sg13_lv_nmos 1 32 1 servo_n_out servo_n_mirror vss vss
+mos xsp_ref sg13_lv_pmos 2 16 1 servo_p_mirror target_p servo_p_tail servo_p_tail
+mos xsp_sense sg13_lv_pmos 2 16 1 servo_p_out rep_tp servo_p_tail servo_p_tail
+mos xsp_diode_cas sg13_lv_nmos 1 32 1 servo_p_mirror servo_p_mirror servo_p_low vss
+mos xsp_mirror_cas sg13_lv_nmos 1 32 1 servo_p_out servo_p_mirror servo_p_out_low vss
+mos xsp_diode sg13_lv_nmos 1 32 1 servo_p_low servo_p_low vss vss
+mos xsp_mirror sg13_lv_nmos 1 32 1 servo_p_out_low servo_p_low vss vss
 set y [row_end]
 
-foreach side {p n} {
-    row_begin long_follower_$side $xright $y 5
-    mos xs2_n_$side sg13_lv_nmos 0.3 80 1 vdd a$side bn$side vss
-    set y [row_end]
-}
+# The PMOS-gate followers sit on their own sources, each in an isolated p-well. Each row also
+# holds one group of sinks with the diode or servo line that they copy.
+row_begin follower_pp $xright $y 5
+mos xs2_p_p sg13_lv_nmos 0.5 160 1 vdd ap bpp bpp 1
+mos xs2_n_p_snk sg13_lv_nmos 1 20 1 bnp servo_n_in vss vss
+mos xrn_snk sg13_lv_nmos 1 20 2 rep_bn servo_n_in vss vss
+mos xs2_n_n_snk sg13_lv_nmos 1 20 1 bnn servo_n_in vss vss
+set y [row_end]
 
-# The kit's generator stops at 30 um a side, so each 36.5 um square is four of 18.25 um.
-row_begin decoupling_top $xright $y 5
+row_begin follower_pn $xright $y 5
+mos xs2_p_n sg13_lv_nmos 0.5 160 1 vdd an bpn bpn 1
+mos xs2_p_p_snk sg13_lv_nmos 8 16 1 bpp level_p vss vss
+mos xlp_diode sg13_lv_nmos 8 16 1 level_p level_p vss vss
+mos xrp_snk sg13_lv_nmos 8 16 2 rep_bp level_p vss vss
+mos xs2_p_n_snk sg13_lv_nmos 8 16 1 bpn level_p vss vss
+set y [row_end]
+
+row_begin replica_followers_p $xright $y 5
+mos xrp_p sg13_lv_nmos 0.5 160 1 vdd ap rep_bp rep_bp 1
+mos xrn_p sg13_lv_nmos 0.5 55 1 vdd ap rep_bn vss
+mos xs2_n_p sg13_lv_nmos 0.5 55 1 vdd ap bnp vss
+set y [row_end]
+
+row_begin replica_followers_n $xright $y 5
+mos xrp_n sg13_lv_nmos 0.5 160 1 vdd an rep_bp rep_bp 1
+mos xrn_n sg13_lv_nmos 0.5 55 1 vdd an rep_bn vss
+mos xs2_n_n sg13_lv_nmos 0.5 55 1 vdd an bnn vss
+set y [row_end]
+
+# The kit's generator stops at 30 um a side, so each square over 30 um is drawn as four equal
+# capacitors in parallel.
+row_begin capacitors $xright $y 5
 for {set k 0} {$k < 4} {incr k} {mim xdec_p_$k 18.25 18.25 vdd ibias}
+for {set k 0} {$k < 4} {incr k} {mim xdec_n_$k 18.25 18.25 vbn vss}
+for {set k 0} {$k < 4} {incr k} {mim xsn_comp_$k 18.25 18.25 servo_n_out vss}
 mim xdec_cp 18.3 18.3 vdd vbcp
 set y [row_end]
 
-row_begin decoupling_bottom $xright $y 5
-for {set k 0} {$k < 4} {incr k} {mim xdec_n_$k 18.25 18.25 vbn vss}
+row_begin capacitors_and_sources $xright $y 5
 mim xdec_cn 18.3 18.3 vbcn vss
+for {set k 0} {$k < 4} {incr k} {mim xsp_comp_$k 22.335 22.335 servo_p_out vss}
+mos xtp_src sg13_lv_pmos 8 40 1 target_p ibias vdd vdd
+mos xlp_src sg13_lv_pmos 4 32 1 level_p servo_p_in vdd vdd
+mos xsn_tail sg13_lv_pmos 2 20 1 servo_n_tail ibias vdd vdd
+mos xsp_tail sg13_hv_pmos 2 16 1 servo_p_tail vbm vmic vmic
 set y [row_end]
 
 # SPINES
@@ -512,7 +577,8 @@ dict for {net spine} $spines {
 
 # PORT LABELS
 
-foreach port {vdd vss vmic ibias vbn inp inn gnp gnn gpp gpn bnp bnn bpp bpn outp outn vcmfb
+foreach port {vdd vss vmic ibias vbn_cmfb inp inn gnp gnn gpp gpn bnp bnn bpp bpn outp outn vcmfb
+              servo_n_out servo_n_in servo_p_out servo_p_in
               park_l park_l_b gate_l gate_l_b drain_l drain_l_b park_r park_r_b gate_r gate_r_b drain_r drain_r_b
               sn_l sn_r sp_l sp_r} {
     lassign [dict get $spines $port] x low high
