@@ -547,7 +547,7 @@ set y [row_end]
 
 row_begin capacitors_and_sources $xright $y 5
 mim xdec_cn 18.3 18.3 vbcn vss
-for {set k 0} {$k < 4} {incr k} {mim xsp_comp_$k 22.335 22.335 servo_p_out vss}
+for {set k 0} {$k < 4} {incr k} {mim xsp_comp_$k 22.34 22.34 servo_p_out vss}
 mos xtp_src sg13_lv_pmos 8 40 1 target_p ibias vdd vdd
 mos xlp_src sg13_lv_pmos 4 32 1 level_p servo_p_in vdd vdd
 mos xsn_tail sg13_lv_pmos 2 20 1 servo_n_tail ibias vdd vdd
