@@ -20,6 +20,15 @@ wide, 0.13 to 80 um long) in four option sets, and on the first drawn stage:
 The first stage also gave NBL.b (nBuLay space 1.5 um) between neighbouring isolated wells,
 although their nBuLay boxes stood 1.6 um apart.
 
+The first draw of the stage with the replica gate bias (`signoff run signoff/inamp.toml --only
+drc,lvs`) failed on device sizes that the grid had not held:
+
+| Device | Violations |
+|---|---|
+| w = 0.6 um (`xtp_diode`) | M2.d on the source and drain contacts |
+| two or more fingers of 1 um (`xsmall`, `xtp_snk`, `xrn_snk` and others) | V2.c1 at the Via2 of the drain and source straps, 21 in all |
+| four fingers of 0.2 um in one device (`xbc`) | M2.b and V2.c1 at the inner contacts, and LVS found `vbn_cmfb` shorted to `vss` |
+
 ## Cause
 - With one gate contact, the generator places the guard ring's implant too close to the free gate end.
 - The generator's joined gates put Metal2 via pads closer than 0.21 um.
@@ -28,12 +37,20 @@ although their nBuLay boxes stood 1.6 um apart.
 - The deck generates nBuLay of its own under every NWell wider than about 3 um (it shrinks NWell
   by 1.495 um and grows it back by 0.495 um). Two rings that merged into 3.1 um of NWell
   between the boxes gave a strip of nBuLay 0.25 um from each box.
+- A multi-finger device's drain and source straps sat 0.4 um either side of the stripe centre.
+  A 1 um stripe's Metal2 ends 0.47 um from its centre, so the 0.19 um Via2 lost its end cap.
+- An inner stripe of a narrow device has a gate on each side, so its padded contact grew over
+  the Metal2 of the next gate contact.
 
 ## Fix
 - Gates are contacted at both ends (`topc 1 botc 1 conn_gates 0`) and joined in the script on
   M3 below the device, and each gate pad's Metal2 is lengthened away from the channel.
-- Devices under 0.6 um wide get `set_x_to_guard 1.2 set_y_to_guard 0.7 gate_to_polycont 0.32`,
+- Devices under 0.7 um wide get `set_x_to_guard 1.2 set_y_to_guard 0.7 gate_to_polycont 0.32`,
   and their contacts get Metal1 and Metal2 pads that grow outwards, away from the gate.
+- The straps of a multi-finger device sit min(0.4, w/2 - 0.175) um from the stripe centre,
+  which keeps 0.05 um of Metal2 beyond each Via2 and 0.35 um between the M3 straps at w = 1 um.
+- A narrow multi-finger device is drawn as single-finger devices in parallel (`xbc` as four of
+  0.2 um), which LVS merges.
 - The isolation ring reaches 0.65 um into the nBuLay box (nmosi.d asks for 0.62 um), so two
   merged rings leave 2.9 um of NWell.
 
