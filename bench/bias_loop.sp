@@ -17,7 +17,15 @@ vhigh high 0 {vdd}
 xamp vdd 0 vmic ibias vbn mid mid bnp bnn bpp bpn bnp bnn bpp bpn mid mid vbn
 + servo_n_out servo_n_in servo_p_out servo_p_in
 + 0 high high 0 high 0 high 0 0 high 0 high
-+ source_n_l source_n_r source_p_l source_p_r inamp
++ source_n_l source_n_r source_p_l source_p_r rep_bp rep_tn inamp
+
+* WELL JUNCTIONS INSIDE THE LOOPS
+* As in spice/preamp.sp, from the isolbox card at the wells' working bias.
+cjf_p bpp vdd 814f
+cjf_n bpn vdd 814f
+cjf_rep_p1 rep_bp vdd 814f
+cjf_rep_p2 rep_bp vdd 814f
+cjf_rep_n rep_tn vdd 92f
 
 * MIDDLEBROOK DOUBLE INJECTION AT EACH SERVO OUTPUT
 vinject_n probe_n servo_n_out dc 0 ac {probe_n_v}
@@ -31,7 +39,7 @@ vsense_p probe_p servo_p_in 0
 set wr_singlescale
 set wr_vecnames
 op
-let tail_n_v = v(xamp.rep_tn)
+let tail_n_v = v(rep_tn)
 let tail_p_v = v(xamp.rep_tp)
 print tail_n_v tail_p_v
 

@@ -104,8 +104,8 @@ cload_n outn 0 2p
 * Gmin stepping at fast_hot lost its way in 3 of 20 mismatch samples between the high-gain
 * servo loops of the gate bias and the stage they bias. Starting the stage and both servos
 * near their solution let every sample converge.
-.nodeset v(xdut.xcore.xamp.rep_bn)=0.75 v(xdut.xcore.xamp.rep_tn)=0.2 v(xdut.xcore.servo_n)=0.22
-.nodeset v(xdut.xcore.xamp.rep_bp)={vdd-0.8} v(xdut.xcore.xamp.rep_tp)={vdd-0.2} v(xdut.xcore.servo_p)={vdd-0.3}
+.nodeset v(xdut.xcore.xamp.rep_bn)=0.75 v(xdut.xcore.rep_tn)=0.2 v(xdut.xcore.servo_n)=0.22
+.nodeset v(xdut.xcore.rep_bp)={vdd-0.8} v(xdut.xcore.xamp.rep_tp)={vdd-0.2} v(xdut.xcore.servo_p)={vdd-0.3}
 .nodeset v(xdut.xcore.xamp.level_p)=0.15
 .nodeset v(xdut.xcore.bnp)=0.75 v(xdut.xcore.bnn)=0.75 v(xdut.xcore.gnp)=0.75 v(xdut.xcore.gnn)=0.75
 .nodeset v(xdut.xcore.bpp)={vdd-0.8} v(xdut.xcore.bpn)={vdd-0.8} v(xdut.xcore.gpp)={vdd-0.8} v(xdut.xcore.gpn)={vdd-0.8}

@@ -580,7 +580,7 @@ dict for {net spine} $spines {
 foreach port {vdd vss vmic ibias vbn_cmfb inp inn gnp gnn gpp gpn bnp bnn bpp bpn outp outn vcmfb
               servo_n_out servo_n_in servo_p_out servo_p_in
               park_l park_l_b gate_l gate_l_b drain_l drain_l_b park_r park_r_b gate_r gate_r_b drain_r drain_r_b
-              sn_l sn_r sp_l sp_r} {
+              sn_l sn_r sp_l sp_r rep_bp rep_tn} {
     lassign [dict get $spines $port] x low high
     square m4 $x [expr {$high + 0.8}] 0.3
     label $port c metal4

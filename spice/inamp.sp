@@ -1,7 +1,7 @@
 .subckt inamp vdd vss vmic ibias vbn_cmfb inp inn gnp gnn gpp gpn bnp bnn bpp bpn outp outn vcmfb
 + servo_n_out servo_n_in servo_p_out servo_p_in
 + park_l park_l_b gate_l gate_l_b drain_l drain_l_b park_r park_r_b gate_r gate_r_b drain_r drain_r_b
-+ sn_l sn_r sp_l sp_r
++ sn_l sn_r sp_l sp_r rep_bp rep_tn
 
 * INPUT DEVICES, PATH L
 * Weak inversion at 3 uA for gm/Id near 25, 100 um2 each against flicker noise.

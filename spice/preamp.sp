@@ -22,7 +22,7 @@ xcore vdd vss vmic micp micn outp outn outp outn vcmfb vcmfb ibias trim2 trim1 t
 xamp vdd vss vmic ibias vbn inp inn gnp gnn gpp gpn bnp bnn bpp bpn outp outn cmfb_in
 + servo_n servo_n servo_p servo_p
 + park_l park_l_b gate_l gate_l_b drain_l drain_l_b park_r park_r_b gate_r gate_r_b drain_r drain_r_b
-+ sn_l sn_r sp_l sp_r inamp
++ sn_l sn_r sp_l sp_r rep_bp rep_tn inamp
 xcmfb vdd vss outp outn vbn cmfb_out cmfb
 
 * PASSIVES
@@ -48,6 +48,16 @@ cjp_l1 sp_l vss 43f
 cjp_l2 sp_l vss 43f
 cjp_r1 sp_r vss 43f
 cjp_r2 sp_r vss 43f
+
+* STATIC ISOLATED WELLS
+* The PMOS-gate followers and the NMOS replica also sit on their sources in isolated p-wells
+* (nBuLay boxes of 167.88 um by 7.64 um, and 9.96 um by 15.98 um for the replica). They never
+* switch, so each is the isolbox card's capacitance at its working reverse bias (0.75 V and 1 V).
+cjf_p bpp vdd 814f
+cjf_n bpn vdd 814f
+cjf_rep_p1 rep_bp vdd 814f
+cjf_rep_p2 rep_bp vdd 814f
+cjf_rep_n rep_tn vdd 92f
 
 * WIRE LOAD ESTIMATES
 * Wiring between the blocks. The switch lines and every net inside the input stage come with its
