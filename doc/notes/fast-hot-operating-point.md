@@ -47,3 +47,24 @@ levels, tail nodes, input and output nodes) near their solution, in terms of `vd
 all 60 samples of `bias` at the three corners converged, and so did the held-clock runs made
 since: `psrr` over 20 samples and `gain`, `noise`, `cmfb_loop` and `diff_loop` without mismatch
 at the three corners, and `thd` at tt.
+
+## Method that holds today
+Each failure so far came from where gmin stepping started, not from a node that cannot be
+solved, so the method is to start every held-clock operating point near its solution and to
+let each step of the ladder begin where the last one stopped.
+
+- The phase generator's registers are held by 10 Ohm keepers, and every inner node of it gets
+  its finished level for either held clock (`build/phasegen/finished.nodeset`).
+- The stage, both gate-level servos, the gate levels, tail nodes, input and output nodes get
+  starting values in terms of `vdd` (`bench/fixture.inc`).
+- The well junctions are capacitors, not the kit's diodes, whose breakdown term overflowed in
+  gmin stepping (well-junctions.md).
+- Plain Newton runs first. Skipping it (`noopiter`) halved each operating point, but the low
+  range of `highpass` at fast_hot and 27 C then found no operating point, while the same deck
+  with plain Newton first converged in 16.6 s (schematic, 2026-12-23): gmin stepping starts
+  from where Newton stopped.
+- AC decks keep the operating point of their AC run (`keepopinfo`) for the finished-state check
+  instead of running `op` first, and switch excitations with `alter`, so each deck solves fewer
+  operating points.
+
+Which of these runs converge is recorded with each whole CI run in the README.
