@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, in three independent reading
 hunted one kind of failure (ordinary operation, limits and mode changes, budgets). A second
 reading of the plan added two cases on the parked devices and the level shifters. We keep the
 findings here with the fix that the design carries and the run that covers each one. Rows
-marked *later* name a run that comes with corners, mismatch or layout.
+14 and below come from a review of the first whole circuit, read from its netlists, benches and
+the waveforms of a whole CI run. The figures of each covering run stand in the README's results
+table, which names the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -45,13 +47,14 @@ marked *later* name a run that comes with corners, mismatch or layout.
      - Two switches per rail in the stack eat the headroom at slow_cold and fast_hot.
      - serious
      - Switches sized for a few millivolts of drop; the cascode gates follow the tail nodes.
-     - ``thd`` at every corner in CI; the crossing at fast, hot and 1.08 V is *later*.
+     - ``thd`` at every corner in CI; ``make crossings`` at fast, hot and 1.08 V
+       (``doc/crossings.md``).
    * - 5
      - An undegenerated CMFB pair in weak inversion saturates at +/-177 mV.
      - serious
      - Degenerated DDA pairs.
-     - Row ``cmfb_linearity`` (``cmfb_sweep``, +/-0.25 V per side); the slow_cold ``thd``
-       mismatch run is *later*.
+     - Row ``cmfb_linearity`` (``cmfb_sweep``, +/-0.25 V per side). The ``thd`` mismatch run
+       at slow_cold was not made.
    * - 6
      - A fixed THD input lands at 231 or 269 mVrms at the capacitor corners.
      - serious
@@ -102,7 +105,88 @@ marked *later* name a run that comes with corners, mismatch or layout.
      - serious
      - First shifter stage is an hv PMOS follower fed from ``vmic``; second stages step
        down to each gate level.
-     - ``highpass`` operating point at every corner; tracking over corners is *later*.
+     - ``highpass`` operating point at every corner; the tracking is row 15.
+   * - 15
+     - The shifters step each input node by a fixed difference of follower voltages, while
+       the gate level that the input devices need moves the other way over corners. Both
+       tails run in triode at slow_cold (output common mode 0.41 V against 0.54 V).
+     - serious
+     - Replica gate bias: a copy of each input device at the pair's current density, fed from
+       both shifters, and one servo per gate type that sets the shifters' sink current so
+       that the copy's tail node sits on a target following the tail's saturation voltage.
+       Neither loop holds R_G, a gate node or the main amplifier (``gate-bias-servo.md``).
+     - Rows ``tail_margin`` (``psrr``, 20 samples a corner, at least 50 mV),
+       ``bias_loop_phase_margin`` (``bias_loop``, at least 55 deg) and ``bias_startup``.
+   * - 16
+     - Unused C_F plates float behind off lv switches in the high range; their leakage and
+       channel noise reach the input node (49.5 uVrms at fast_hot).
+     - serious
+     - Every unused plate is held at vss by its own switch, so no plate is high-ohmic. The
+       held plates add about 1 pF to the input node (``cfb-switch-noise.md``).
+     - Row ``noise`` at every corner.
+   * - 17
+     - The switched wells carry no junction in the schematic.
+     - serious
+     - Each switched well's junction is a capacitor at the top level, from the kit's isolbox
+       and ddnwpsub cards over the well's swing, sized from the drawn wells; the static
+       isolated wells get theirs at their working bias (``well-junctions.md``). Magic extracts
+       no well junction, so they stay with the drawn stage.
+     - ``supply``, ``ripple`` and ``startup``, which now see the swap charge.
+   * - 18
+     - ``startup`` is symmetric, so its differential settling is never exercised.
+     - serious
+     - The same start-up over fixed-seed mismatch samples. Settling is judged on the means over
+       each clock period, because the swap glitches are ripple.
+     - Row ``startup_mismatch`` (two samples at tt, at most 1000 us).
+   * - 19
+     - The default abstol of 1 pA hides the cold leakage that ``gate_offset`` judges.
+     - serious
+     - The leakage bench moves the reference to each group of nodes and takes the conductance
+       from a 1 mV step, which resolves some 1e-18 A (``leakage-at-cold.md``).
+     - Row ``gate_offset`` at -40 and 85 C.
+   * - 20
+     - R_F conducts one way, so the output swing and any leakage lift the input node.
+     - serious
+     - Each R_F is two diode-connected hv PMOS in antiparallel, the reverse device's well on a
+       quiet node at vdd/2 (``rf-swing.md``).
+     - Row ``rf_shift`` (``rf_swing``, R_F alone at full scale and 85 C, at most 10 mV).
+   * - 21
+     - No bench shows that settle is ever released; a shifter that never flipped would pass.
+     - serious
+     - ``startup`` reads the vmic-level settle node after the release and the gain of a 20 kHz
+       tone applied 54 us after it, with the trim at code 4.
+     - Rows ``settle_release`` (140 to 160 us) and ``startup_tone`` (9.6 dB within 1.5 dB).
+   * - 22
+     - ``system`` fits a fifth of a period, where 1 mV of drift moves the gain by 0.14 dB.
+     - serious
+     - The fit runs on the means over each clock period, from 50 us to 0.3 ms, with a linear
+       drift term that is printed (``high_drift_mv_ms``, ``low_drift_mv_ms``).
+     - Rows ``function`` and ``function_typical``.
+   * - 23
+     - With settle held, R_F is shorted by its switch, whose resistance and the input node's
+       capacitance leave about 40 deg of margin by hand.
+     - serious
+     - A 0.3/100 um hv NMOS, held on from ``vmic``, in series with each R_F settle switch
+       moves the pole and zero well below crossover (``settle-loop.md``).
+     - Row ``settle_loop_phase_margin`` (``settle_loop``, at least 55 deg).
+   * - 24
+     - Operating points fail at fast_hot (``highpass`` at 27 C, ``psrr`` samples).
+     - serious
+     - Starting values for the stage, servos and phase generator, well junctions as
+       capacitors, plain Newton before gmin stepping (``fast-hot-operating-point.md``).
+     - Every held-clock run of a whole CI run gives a value.
+   * - 25
+     - Supply rejection at slow_cold is 42.4 dB: both tails in triode tie ``tp`` to vdd and
+       leave the CMFB loop without gain, and mismatch turns the common-mode swing differential.
+     - serious
+     - The replica gate bias of row 15 (``psrr-slow-cold.md``).
+     - Row ``psrr`` over 20 samples at every corner.
+   * - 26
+     - A whole CI run takes 55 to 60 minutes; a clocked millisecond costs about 43 CPU minutes.
+     - serious
+     - Two delay cells a tap, a settle window of 16 periods, the clocked benches first, shorter
+       records, fewer operating points per deck (``clocked-transient.md``).
+     - CI wall time printed by ``.ci/run``; CPU time per simulated millisecond in the README.
 
 Parked devices and flat band
 ----------------------------
