@@ -43,10 +43,14 @@ typical: views
 	done
 
 # SIGN-OFF AND TESTS
+# The two configurations run side by side, as in CI, and each log is printed when both are done.
 check: views
 	@status=0; \
-	signoff run $(CONFIG) || status=$$?; \
-	signoff run signoff/inamp.toml || status=$$?; \
+	signoff run $(CONFIG) > build/signoff_preamp.log 2>&1 & preamp=$$!; \
+	signoff run -j 2 signoff/inamp.toml > build/signoff_inamp.log 2>&1 & inamp=$$!; \
+	wait $$preamp || status=$$?; \
+	wait $$inamp || status=$$?; \
+	cat build/signoff_preamp.log build/signoff_inamp.log; \
 	$(MAKE) --no-print-directory pending; \
 	$(MAKE) --no-print-directory test || status=1; \
 	exit $$status

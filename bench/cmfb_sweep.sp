@@ -12,7 +12,7 @@ voutp outp 0 {vdd/2+shift+swing}
 voutn outn 0 {vdd/2+shift-swing}
 xcmfb vdd 0 outp outn vbn vcmfb cmfb
 * Main-amplifier tail device that the line drives, as the load of the diode.
-xtail tail vcmfb 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtail tail vcmfb 0 0 sg13_lv_nmos w=7u l=2u ng=2 as=1.54p ad=1.54p ps=9.88u pd=9.88u
 vtail tail 0 {vdd/2}
 
 .control

@@ -38,8 +38,9 @@ xres vdd vss vmic settle micp micn inp inn outp outn bnp bnn bpp bpn gnp gnn gpp
 
 * Below about 1e-16 A the currents of the sources at vmic no longer converge and gmin stepping
 * takes over, leaving 1e-12 S on every node, so abstol stops above that. The nodes under test sit
-* at 0 V, and their currents come out the same from 1e-12 to 1e-16 A.
-.options abstol=1e-15
+* at 0 V, and their currents come out the same from 1e-12 to 1e-16 A. The configuration's node
+* shunt (gshunt) is set back to zero, so no current but the leakage is judged.
+.options abstol=1e-15 gshunt=0
 
 .control
 * NODE LEVELS

@@ -13,8 +13,8 @@ etail_n copy_tn 0 xdut.xcore.xamp.tn 0 1
 etail_n_gate copy_vbn 0 xdut.xcore.xamp.vbn 0 1
 etail_c_gate copy_vcmfb 0 xdut.vcmfb 0 1
 etail_p copy_tp 0 xdut.xcore.xamp.tp 0 1
-xcopy_n copy_tn copy_vbn 0 0 sg13_lv_nmos w=20u l=2u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-xcopy_c copy_tn copy_vcmfb 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcopy_n copy_tn copy_vbn 0 0 sg13_lv_nmos w=16u l=2u ng=4 as=3.52p ad=3.52p ps=21.76u pd=21.76u
+xcopy_c copy_tn copy_vcmfb 0 0 sg13_lv_nmos w=7u l=2u ng=2 as=1.54p ad=1.54p ps=9.88u pd=9.88u
 xcopy_p copy_tp ibias vdd vdd sg13_lv_pmos w=48u l=2u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
 
 .control

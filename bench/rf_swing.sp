@@ -34,8 +34,9 @@ vhold hold 0 pulse(1 0 1n 1n 1n 1k 2k)
 shold_p outn inp hold 0 holder
 shold_n outp inn hold 0 holder
 
-* The average current through R_F is picoamperes, so abstol sits far below it.
-.options abstol=1e-15
+* The average current through R_F is picoamperes, so abstol sits far below it, and the
+* configuration's node shunt (gshunt) is set back to zero.
+.options abstol=1e-15 gshunt=0
 .save v(inp) v(inn) v(outp) v(outn)
 
 .control

@@ -405,8 +405,8 @@ proc well_array {model x y pairs isolated} {
 # MAIN STAGE
 
 row_begin tails 0 0 3
-mos xtail_n sg13_lv_nmos 4 2 5 tn vbn vss vss
-mos xtail_c sg13_lv_nmos 4 2 1 tn vcmfb vss vss
+mos xtail_n sg13_lv_nmos 4 2 4 tn vbn vss vss
+mos xtail_c sg13_lv_nmos 3.5 2 2 tn vcmfb vss vss
 mos xcn_n sg13_lv_nmos 5 0.5 2 outn vbcn kn_n vss
 mos xcn_p sg13_lv_nmos 5 0.5 2 outp vbcn kn_p vss
 set y [row_end]
@@ -519,7 +519,7 @@ set y [row_end]
 row_begin follower_pn $xright $y 5
 mos xs2_p_n sg13_lv_nmos 0.5 160 1 vdd an bpn bpn 1
 mos xs2_p_p_snk sg13_lv_nmos 8 16 1 bpp level_p vss vss
-mos xlp_diode sg13_lv_nmos 8 16 1 level_p level_p vss vss
+mos xlp_diode sg13_lv_nmos 8 16 4 level_p level_p vss vss
 mos xrp_snk sg13_lv_nmos 8 16 2 rep_bp level_p vss vss
 mos xs2_p_n_snk sg13_lv_nmos 8 16 1 bpn level_p vss vss
 set y [row_end]
@@ -547,11 +547,11 @@ set y [row_end]
 
 row_begin capacitors_and_sources $xright $y 5
 mim xdec_cn 18.3 18.3 vbcn vss
-for {set k 0} {$k < 4} {incr k} {mim xsp_comp_$k 22.34 22.34 servo_p_out vss}
+for {set k 0} {$k < 8} {incr k} {mim xsp_comp_$k 22.34 22.34 servo_p_out vss}
 mos xtp_src sg13_lv_pmos 8 40 1 target_p ibias vdd vdd
-mos xlp_src sg13_lv_pmos 4 32 1 level_p servo_p_in vdd vdd
+mos xlp_src sg13_lv_pmos 4 32 3 level_p servo_p_in vdd vdd
 mos xsn_tail sg13_lv_pmos 2 20 1 servo_n_tail ibias vdd vdd
-mos xsp_tail sg13_hv_pmos 2 16 1 servo_p_tail vbm vmic vmic
+mos xsp_tail sg13_hv_pmos 4 16 1 servo_p_tail vbm vmic vmic
 set y [row_end]
 
 # SPINES

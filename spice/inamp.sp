@@ -53,10 +53,12 @@ xcp_n outn vbcp kp_n vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12
 xcp_p outp vbcp kp_p vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * TAILS
-* The NMOS tail is 5 uA fixed plus about 1 uA set by the CMFB amplifier.
+* The NMOS tail is 4 uA fixed plus about 1.75 uA set by the CMFB amplifier. At fast_hot the
+* off n-channel halves of the C_F transmission gates take 0.13 uA from each output, so the CMFB
+* share must reach below its nominal value as well as above it.
 xtail_p tp ibias vdd vdd sg13_lv_pmos w=48u l=2u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
-xtail_n tn vbn vss vss sg13_lv_nmos w=20u l=2u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-xtail_c tn vcmfb vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtail_n tn vbn vss vss sg13_lv_nmos w=16u l=2u ng=4 as=3.52p ad=3.52p ps=21.76u pd=21.76u
+xtail_c tn vcmfb vss vss sg13_lv_nmos w=7u l=2u ng=2 as=1.54p ad=1.54p ps=9.88u pd=9.88u ; 14 times the CMFB diode, output common mode within 15 mV of vcm at the three corners
 
 * BIAS CHAIN
 xbias ibias ibias vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -160,7 +162,7 @@ xsn_comp servo_n_out vss cap_cmim w=36.5u l=36.5u ; 2 pF
 * steers the current of a diode that the PMOS-gate sinks copy, since no amplifier output
 * reaches their gate level, 40 mV at fast_hot. The mirror is cascoded because its diode sits
 * 0.9 V below the output at fast_hot, which cost 11 mV of offset without the cascode.
-xsp_tail servo_p_tail vbm vmic vmic sg13_hv_pmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 25 nA from vmic
+xsp_tail servo_p_tail vbm vmic vmic sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 50 nA from vmic, which slews the 6 pF output in 110 us
 xsp_ref servo_p_mirror target_p servo_p_tail servo_p_tail sg13_lv_pmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsp_sense servo_p_out rep_tp servo_p_tail servo_p_tail sg13_lv_pmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsp_diode_cas servo_p_mirror servo_p_mirror servo_p_low vss sg13_lv_nmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -170,7 +172,7 @@ xsp_mirror servo_p_out_low servo_p_low vss vss sg13_lv_nmos w=1u l=32u as=0.34p 
 * Referred to vss so that the supply ramp leaves the servo output low and the PMOS gates
 * below their level, where the stage runs. Referred to vdd, it held the PMOS input devices off
 * at slow_cold until 130 us while the output slewed down.
-xsp_comp servo_p_out vss cap_cmim w=44.67u l=44.67u ; 3 pF
-xlp_src level_p servo_p_in vdd vdd sg13_lv_pmos w=4u l=32u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; long, to divide the PMOS-gate loop gain
-xlp_diode level_p level_p vss vss sg13_lv_nmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xsp_comp servo_p_out vss cap_cmim w=63.2u l=63.2u ; 6 pF
+xlp_src level_p servo_p_in vdd vdd sg13_lv_pmos w=12u l=32u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u ; long, to divide the PMOS-gate loop gain
+xlp_diode level_p level_p vss vss sg13_lv_nmos w=32u l=16u ng=4 as=7.04p ad=7.04p ps=43.52u pd=43.52u ; four times a sink, so the pole at level_p sits well above crossover
 .ends inamp

@@ -66,5 +66,22 @@ let each step of the ladder begin where the last one stopped.
 - AC decks keep the operating point of their AC run (`keepopinfo`) for the finished-state check
   instead of running `op` first, and switch excitations with `alter`, so each deck solves fewer
   operating points.
+- Every node has a 1e-15 S shunt to ground (`gshunt`), as below.
+
+## Node shunt
+In the whole CI run after the replica gate bias and the drawn stage, four runs still found no
+operating point: the high range of `highpass` at fast_hot with 27 C, the low range of `diff_loop`
+and `settle_loop` at slow_cold, and samples 2 and 5 of `psrr` at fast_hot. In each, dynamic and
+true gmin stepping, source stepping and the transient fallback failed, and the last node voltages
+were NaN, first at `ibias` or at the ideal hold switch of the input node. The same `diff_loop`
+deck converged on its next operating point, started from where the failed one stopped, so the
+circuit has a solution there and the ladder loses its way on the floating teraohm nodes.
+
+`gshunt=1e-15` in `[spice]` puts 1e-15 S from every node to ground, a thousand times less than
+the conductance of the teraohm nodes themselves. With it, all four runs converged, in 42 s to
+2 min instead of 5 min to failure (schematic of the passives, drawn stage, 2026-12-23). Two runs
+that had converged without it gave the same figures to five digits: `psrr` fast_hot sample 1
+(54.739 dB, 2.224 mV offset, 82.98 mV tail margin) and `highpass` fast_hot at 85 C (2.813 and
+1.040 Hz). `leakage` and `rf_swing`, which judge sub-picoampere currents, set it back to zero.
 
 Which of these runs converge is recorded with each whole CI run in the README.
