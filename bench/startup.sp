@@ -1,4 +1,4 @@
-startup: from the supply and microphone bias ramps to a settled output, then a 20 kHz tone after the settle release, clock running, 0.35 ms
+startup: from the supply and microphone bias ramps to a settled output, then a 20 kHz tone after the settle release, clock running, 0.3 ms
 .param vdd=1.2 vmic=3.3
 * Gear at reltol=1e-3 with 400 ps steps forced around every clock edge passes the kit's cells'
 * edges; trapezoidal steps with a loose trtol skipped the delay line.
@@ -38,7 +38,7 @@ rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 
 * MICROPHONE, DUMMY AND LOAD
-* The tone starts at 200 us, 54 us after the settle release, and runs three periods.
+* The tone starts at 200 us, 54 us after the settle release, and runs two periods.
 vsig sig 0 dc 0 sin(0 10m 20k 200u)
 cmic sig micp 2p
 cdummy micn 0 2p
@@ -48,7 +48,7 @@ cload_n outn 0 2p
 
 .control
 save outp outn vmic xdut.xcore.xres.settle_hv xdut.xcore.xres.settle_hv_b
-tran 100n 0.35m 0 100n
+tran 100n 0.3m 0 100n
 let vdiff = v(outp)-v(outn)
 let vcm = (v(outp)+v(outn))/2
 set wr_singlescale

@@ -6,7 +6,8 @@ hunted one kind of failure (ordinary operation, limits and mode changes, budgets
 reading of the plan added two cases on the parked devices and the level shifters. We keep the
 findings here with the fix that the design carries and the run that covers each one. Rows
 14 and below come from a review of the first whole circuit, read from its netlists, benches and
-the waveforms of a whole CI run. The figures of each covering run stand in the README's results
+the waveforms of a whole CI run, and rows 27 to 29 from the corner runs of the tracking gate
+bias and the drawn stage. The figures of each covering run stand in the README's results
 table, which names the run that made them.
 
 .. list-table::
@@ -173,7 +174,9 @@ table, which names the run that made them.
      - Operating points fail at fast_hot (``highpass`` at 27 C, ``psrr`` samples).
      - serious
      - Starting values for the stage, servos and phase generator, well junctions as
-       capacitors, plain Newton before gmin stepping (``fast-hot-operating-point.md``).
+       capacitors, plain Newton before gmin stepping, and a 1e-15 S shunt on every node, which
+       stops gmin stepping from ending in NaN on the teraohm nodes
+       (``fast-hot-operating-point.md``).
      - Every held-clock run of a whole CI run gives a value.
    * - 25
      - Supply rejection at slow_cold is 42.4 dB: both tails in triode tie ``tp`` to vdd and
@@ -185,8 +188,32 @@ table, which names the run that made them.
      - A whole CI run takes 55 to 60 minutes; a clocked millisecond costs about 43 CPU minutes.
      - serious
      - Two delay cells a tap, a settle window of 16 periods, the clocked benches first, shorter
-       records, fewer operating points per deck (``clocked-transient.md``).
+       records, fewer operating points per deck (``clocked-transient.md``), and the input
+       stage's configuration signed off beside the preamplifier's instead of after it.
      - CI wall time printed by ``.ci/run``; CPU time per simulated millisecond in the README.
+   * - 27
+     - The corners cover three combinations of process, supply and temperature. An
+       inverter-based stage with split NMOS and PMOS gate levels is most sensitive to the
+       split corners, and the passives' corners move apart from the devices'.
+     - serious
+     - ``make crossings`` runs each block's shortest benches at ten more corners (ss at 1.32 V
+       and cold, ss hot at 1.08 V, ff at 1.08 V and hot, ff at 1.32 V and cold, sf and fs at both
+       ends, passives at wcs with ff devices and at bcs with ss devices).
+     - ``doc/crossings.md``, outside CI, with the command that made it.
+   * - 28
+     - Holding the unused C_F plates at vss puts the off n-channel half of each transmission gate
+       between an output and vss. At fast_hot each output loses 128 nA, the CMFB share runs out
+       of range, and the output common mode sits 72 mV below ``vcm`` (``thd`` 2.24 %).
+     - serious
+     - The NMOS tail is split 4 uA fixed and 1.75 uA nominal from the CMFB amplifier, so its share
+       reaches both ways (``output-leakage-common-mode.md``).
+     - Row ``thd`` at every corner; the output common mode at the end of ``bias_startup``.
+   * - 29
+     - With the well junctions and the drawn stage, the PMOS-gate servo has 39.4 deg at fast_hot.
+     - serious
+     - A diode at ``level_p`` four times a sink, a 12/32 um source, 6 pF and a 50 nA tail
+       (``gate-bias-servo-loops.md``).
+     - Rows ``bias_loop_phase_margin`` and ``bias_startup`` on the drawn stage.
 
 Parked devices and flat band
 ----------------------------

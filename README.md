@@ -42,9 +42,10 @@ A whole-circuit transient with the clock running costs about 42 CPU minutes per 
 ```
 make          # builds every view and prints the typical-corner results
 make check    # what CI runs: signoff run, the open items and the project's tests
+make crossings  # short benches at ten more corners, into doc/crossings.md (outside CI)
 ```
 
-`make` synthesises the phase generator with Yosys into `build/phasegen/`, then runs each bench once at the typical corner through `signoff sim`. `make check` runs `signoff run signoff/preamp.toml` over all corners and mismatch samples, prints `signoff/pending`, and runs the tests under `tests/` with pytest.
+`make` synthesises the phase generator with Yosys into `build/phasegen/`, draws the input stage with Magic into `build/inamp/`, then runs each bench once at the typical corner through `signoff sim`. `make check` runs `signoff run signoff/preamp.toml` over all corners and mismatch samples and, beside it, `signoff run signoff/inamp.toml` on the drawn input stage, prints `signoff/pending`, and runs the tests under `tests/` with pytest. `make crossings` runs the short benches at ten corners beyond the three of the sign-off and writes `doc/crossings.md`; it is not part of CI.
 
 The project needs the sign-off command `signoff` on the PATH, with ngspice 45, Yosys, Icarus Verilog, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
