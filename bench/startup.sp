@@ -1,8 +1,10 @@
 startup: from the supply and microphone bias ramps to a settled output, then a 20 kHz tone after the settle release, clock running, 0.3 ms
 .param vdd=1.2 vmic=3.3
-* Gear at reltol=1e-3 with 400 ps steps forced around every clock edge passes the kit's cells'
-* edges; trapezoidal steps with a loose trtol skipped the delay line.
-.options reltol=1e-3
+* Gear with 400 ps steps forced around every clock edge passes the kit's cells' edges;
+* trapezoidal steps with a loose trtol skipped the delay line. At reltol=1e-3 mismatch sample 2
+* stopped with "timestep too small" at the clock edge after the settle release, so this deck
+* runs at 5e-4.
+.options reltol=5e-4
 .include ../build/bench/edges.inc
 
 .include ../spice/preamp.sp

@@ -485,7 +485,7 @@ mos xs1_src_p sg13_hv_pmos 2 8 1 ap vbm vmic vmic
 mos xs1_p sg13_hv_pmos 8 4 1 vss inp ap ap
 mos xs1_src_n sg13_hv_pmos 2 8 1 an vbm vmic vmic
 mos xs1_n sg13_hv_pmos 8 4 1 vss inn an an
-mos xtn_src sg13_lv_pmos 8 11 1 tn_ref ibias vdd vdd
+mos xtn_src sg13_lv_pmos 8 8 1 tn_ref ibias vdd vdd
 mos xtn_diode sg13_lv_nmos 0.8 1.5 1 tn_ref tn_ref vss vss
 mos xtn_follow sg13_lv_nmos 5 2 12 vdd tn_ref target_n vss
 mos xtn_snk sg13_lv_nmos 1 16 1 target_n small vss vss

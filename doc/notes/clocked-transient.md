@@ -79,3 +79,12 @@ steps until 12 us. With it the failing deck and two of its variants ran through 
 `bias_startup` ran through at all three corners, and the whole `startup` run at slow_cold
 settled in 114.3 us with the output common mode ending at 0.534 V (schematic, 1315 s on one
 core, 2026-12-23).
+
+## Start-up of mismatch sample 2
+In the whole sign-off run of commit 8ecbdd8, sample 2 of `startup_mismatch` at tt stopped with
+"timestep too small" at 150.003 us, at the first clock edge after the settle release, while
+sample 1 and the three corners ran through. Setting the node shunt back to zero gave the same
+stop. At `reltol=5e-4` the same deck ran to its end in 9 min 18 s against 4 min to the stop,
+with a settling time of 141.0 us, the release at 146.43 us and a tone gain of 9.27 dB, so
+`startup` runs at 5e-4. It is not on the long path of the run, which `system` sets.
+

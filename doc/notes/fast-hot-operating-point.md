@@ -59,14 +59,13 @@ let each step of the ladder begin where the last one stopped.
   starting values in terms of `vdd` (`bench/fixture.inc`).
 - The well junctions are capacitors, not the kit's diodes, whose breakdown term overflowed in
   gmin stepping (well-junctions.md).
-- Plain Newton runs first. Skipping it (`noopiter`) halved each operating point, but the low
-  range of `highpass` at fast_hot and 27 C then found no operating point, while the same deck
-  with plain Newton first converged in 16.6 s (schematic, 2026-12-23): gmin stepping starts
-  from where Newton stopped.
+- Gmin stepping starts at once (`noopiter`). Without the node shunt below, skipping plain
+  Newton lost the low range of `highpass` at fast_hot and 27 C; with the shunt it converges
+  and halves each operating point.
 - AC decks keep the operating point of their AC run (`keepopinfo`) for the finished-state check
   instead of running `op` first, and switch excitations with `alter`, so each deck solves fewer
   operating points.
-- Every node has a 1e-15 S shunt to ground (`gshunt`), as below.
+- Every node has a 1e-14 S shunt to ground (`gshunt`), as below.
 
 ## Node shunt
 In the whole CI run after the replica gate bias and the drawn stage, four runs still found no
@@ -83,5 +82,21 @@ the conductance of the teraohm nodes themselves. With it, all four runs converge
 that had converged without it gave the same figures to five digits: `psrr` fast_hot sample 1
 (54.739 dB, 2.224 mV offset, 82.98 mV tail margin) and `highpass` fast_hot at 85 C (2.813 and
 1.040 Hz). `leakage` and `rf_swing`, which judge sub-picoampere currents, set it back to zero.
+
+In the next whole sign-off run (commit 8ecbdd8, plain Newton first) samples 3 and 18 of `psrr`
+at fast_hot still failed the same way. Either a ten times larger shunt or `noopiter` mended
+both. We took `noopiter`, which leaves the circuit alone, after these runs of that sign-off's
+decks with it gave no error: `highpass` at fast_hot with 27 C and slow_cold with -40 C,
+`diff_loop` and `settle_loop` at slow_cold, `gain` at slow_cold, `cmfb_loop` and `noise` at
+fast_hot, and `psrr` samples 2, 3, 5 and 18 at fast_hot. Where we compared figures they agreed
+to the printed digits: `gain` at slow_cold (0.18959 dB at code 1, in 119 s against 274 s),
+`noise` at fast_hot (15.4198 uVrms), `psrr` sample 5 (53.2166 dB) and the high range of
+`highpass` at fast_hot with 27 C (0.13126 Hz).
+
+After the NMOS tail target was raised (`tail-margin-slow-cold.md`), samples 14 and 17 of `psrr`
+at fast_hot failed again with 1e-15 S and `noopiter`. With 1e-14 S both converged, with or
+without `noopiter`, and their figures agreed between the two to 1e-6 dB. Sample 1, which had
+converged before, moved by 0.001 dB (59.3514 against 59.3504 dB) and the high-pass corner at
+slow_cold and -40 C from 0.000865 to 0.000864 Hz, so the shunt is 1e-14 S.
 
 Which of these runs converge is recorded with each whole CI run in the README.

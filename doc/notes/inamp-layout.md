@@ -94,30 +94,29 @@ isolbox card, at zero bias, gives 1036 fF on each of `bpp`, `bpn` and `rep_bp` (
 `rep_bp`, so 2073 fF there) and 123 fF on `rep_tn`.
 
 ## Results
-From the whole `signoff run signoff/inamp.toml -j 2` (verdict SIGNOFF PASS) on commit eb4ab56.
-The gain figures come from the extracted stage, with capacitance only, inside the schematic of the
-other blocks.
+From the whole `signoff run -j 2 signoff/inamp.toml` (verdict SIGNOFF PASS) on commit 8ecbdd8,
+run beside the preamplifier's sign-off. The gain figures come from the extracted stage, with
+capacitance only, inside the schematic of the other blocks. The stage grew from 84,184 um2 when
+the PMOS-gate servo got its 6 pF and its wider source and diode, and the tails their new split.
 
 | Check | Result | Time |
 |---|---|---|
-| Area | 84,184 um2 (414.2 um by 203.2 um) | |
-| DRC, kit KLayout deck | no violation | 14 s |
-| LVS, Magic and netgen | 103 devices and 38 ports match | 5 s |
-| Extraction | 4679 fF of wiring, 247 transistor fingers and capacitors | 5 s |
-| Planted fault (input wells tied to a drain) | caught by LVS | 10 s |
-| Gain bench, three corners | see below | 180 s |
+| Area | 109,180 um2 (537.2 um by 203.2 um) | |
+| DRC, kit KLayout deck | no violation | 18 s |
+| LVS, Magic and netgen | match | 4 s |
+| Planted fault (input wells tied to a drain) | caught by LVS | 12 s |
+| Gain bench, three corners | see below | 287 s |
 
-| Corner | Trim code | High range, L / R | Low range, L / R | error_db (limit 0.5 dB) | Bench time |
-|---|---|---|---|---|---|
-| tt | 3 | 9.582 / 9.585 dB | 0.141 / 0.144 dB | 0.144 dB | 1 min 30 s |
-| slow_cold | 1 | 9.641 / 9.643 dB | 0.187 / 0.190 dB | 0.190 dB | 2 min 38 s |
-| fast_hot | 5 | 9.534 / 9.537 dB | 0.170 / 0.173 dB | 0.173 dB | 1 min 22 s |
+| Corner | Trim code | High range, L / R | Low range, L / R | error_db (limit 0.5 dB) |
+|---|---|---|---|---|
+| tt | 3 | 9.584 / 9.587 dB | 0.142 / 0.144 dB | 0.144 dB |
+| slow_cold | 1 | 9.641 / 9.643 dB | 0.187 / 0.190 dB | 0.190 dB |
+| fast_hot | 5 | 9.549 / 9.552 dB | 0.174 / 0.177 dB | 0.177 dB |
 
-The bench ran tt and slow_cold side by side and fast_hot after tt. The whole run took 190 s. No
-mismatch sample was simulated.
+No mismatch sample was simulated. The target source `xtn_src` was shortened after this run
+(`tail-margin-slow-cold.md`); DRC and LVS were run again on that layout and passed.
 
 The largest wiring loads of the bias nets come from the long followers, whose gate contacts run
 beside their guard rings for 160 um. For example, `rep_bp` carries 311 fF, of which 80 fF
 couple to `ap` and 79 fF to `an`. `rep_bn` carries 216 fF. Both nodes are inside the loops of
-the gate-level servos. The servo-loop bench gives no figure on the drawn stage yet ("Gate-bias
-benches on the drawn stage").
+the gate-level servos, whose margins on the drawn stage are in the note on the servo loops.
