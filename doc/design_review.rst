@@ -174,7 +174,7 @@ table, which names the run that made them.
      - Operating points fail at fast_hot (``highpass`` at 27 C, ``psrr`` samples).
      - serious
      - Starting values for the stage, servos and phase generator, well junctions as
-       capacitors, gmin stepping from the start, and a 1e-14 S shunt on every node, which
+       capacitors, plain Newton before gmin stepping, and a 1e-13 S shunt on every node, which
        stops gmin stepping from ending in NaN on the teraohm nodes
        (``fast-hot-operating-point.md``).
      - Every held-clock run of a whole CI run gives a value.

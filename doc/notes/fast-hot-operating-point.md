@@ -59,13 +59,12 @@ let each step of the ladder begin where the last one stopped.
   starting values in terms of `vdd` (`bench/fixture.inc`).
 - The well junctions are capacitors, not the kit's diodes, whose breakdown term overflowed in
   gmin stepping (well-junctions.md).
-- Gmin stepping starts at once (`noopiter`). Without the node shunt below, skipping plain
-  Newton lost the low range of `highpass` at fast_hot and 27 C; with the shunt it converges
-  and halves each operating point.
+- Plain Newton runs first. Skipping it (`noopiter`) halves each operating point, but with
+  every shunt that we tried it lost some run at fast_hot (below).
 - AC decks keep the operating point of their AC run (`keepopinfo`) for the finished-state check
   instead of running `op` first, and switch excitations with `alter`, so each deck solves fewer
   operating points.
-- Every node has a 1e-14 S shunt to ground (`gshunt`), as below.
+- Every node has a 1e-13 S shunt to ground (`gshunt`), as below.
 
 ## Node shunt
 In the whole CI run after the replica gate bias and the drawn stage, four runs still found no
@@ -97,6 +96,34 @@ After the NMOS tail target was raised (`tail-margin-slow-cold.md`), samples 14 a
 at fast_hot failed again with 1e-15 S and `noopiter`. With 1e-14 S both converged, with or
 without `noopiter`, and their figures agreed between the two to 1e-6 dB. Sample 1, which had
 converged before, moved by 0.001 dB (59.3514 against 59.3504 dB) and the high-pass corner at
-slow_cold and -40 C from 0.000865 to 0.000864 Hz, so the shunt is 1e-14 S.
+slow_cold and -40 C from 0.000865 to 0.000864 Hz.
+
+The next clean-clone CI run (commit cdeabb7, 1e-14 S with `noopiter`) lost the fast_hot
+operating points of `gain`, `cmfb_loop`, `noise`, `thd`, the 85 C run of `highpass` and `psrr`
+samples 2 and 13, and took 20 minutes over the failing `gain` runs. We stopped it and ran each
+of those decks again with other settings.
+
+| Setting | Runs that found no operating point, of those tried |
+|---|---|
+| 1e-15 S, plain Newton first | `psrr` fast_hot samples 14 and 17 |
+| 1e-15 S, `noopiter` | `psrr` fast_hot samples 14 and 17 |
+| 1e-14 S, `noopiter` | the seven above |
+| 1e-14 S, plain Newton first | `gain` and `highpass` at 85 C, fast_hot; `psrr` fast_hot sample 2; `cmfb_loop` at fast_hot still iterating after 10 minutes, stopped |
+| 3e-14 S, plain Newton first | none of one (`highpass` at 85 C, fast_hot) |
+| 1e-13 S, plain Newton first | none of twelve |
+
+The twelve were `cmfb_loop`, `gain`, `noise`, `thd`, `highpass` at 27 and 85 C and `psrr`
+samples 2, 13 and 14 at fast_hot, `diff_loop`, `highpass` at -40 C and `psrr` sample 1 at
+slow_cold. Their figures kept the printed digits where compared: `psrr` slow_cold sample 1
+(55.8784 dB, 58.689 mV tail margin), the high-pass corners at slow_cold and -40 C (0.000865 and
+0.000293 Hz) and `noise` at fast_hot (15.39 uVrms, the same with 1e-14 S). The gain at fast_hot
+came out at 0.175 dB of error at code 5, against 0.177 dB before the tail target moved. One
+figure moved: `thd` at fast_hot read 0.367 % against 0.447 % with 1e-15 S and `noopiter`. Its
+3 ms transient releases the input and gate nodes, and at 85 C the shunt takes a few percent of
+the current that sets their DC level through the pseudo-resistors, so the stage's common mode
+moves by a few millivolts. The figure carries that error. The
+shunt is therefore 1e-13 S with plain Newton first. The teraohm nodes sit at a virtual ground
+(the input nodes) or behind a held switch (the gate nodes) in every deck that takes an
+operating point, and in the transients the shunt's time constant with 1 pF is 10 s.
 
 Which of these runs converge is recorded with each whole CI run in the README.
