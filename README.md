@@ -13,29 +13,40 @@ A switched-bias preamplifier for a MEMS microphone on IHP SG13G2, for an always-
 
 ## Results
 
-Schematic with estimated wire loads, from the whole `signoff run` of `.ci/run` on a clean clone of commit 2635507 (2026-12-23). The start-up row comes from the same run of commit 3235f1c, which changed the start-up bench's bias ramp (its operating-point limit `itl2=500` has since been set back). Mismatch rows take the 20 fixed-seed samples of `signoff`. Items that are not met, or that give no value at a corner, stand in `signoff/pending` with their reason.
+Every figure below comes from the whole sign-off of `.ci/run` on a clean clone of commit a2b9288 (2026-12-24, 8 cores, both configurations side by side; CI wall time 2303 s, verdicts SIGNOFF OPEN for `preamp`, all open items in `signoff/pending`, and SIGNOFF PASS for `inamp`). Every preamplifier bench that holds the input stage simulates it extracted from its layout (Magic, capacitance only), with the CMFB amplifier, coupling capacitors, pseudo-resistors and C_F array from their schematics and the phase generator as its netlist of kit cells; signoff calls such rows "met on the schematic" because of those blocks. The rows marked "schematic" in the Core column run a block alone with no input stage. Mismatch rows give the range over signoff's 20 fixed-seed samples (2 for `startup_mismatch`).
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Supply current at 1.2 V, 27 C, clock running | at most 20 uA | 8.94 uA | 7.85 uA | 9.67 uA |
-| Gain at 1 kHz, high range, after trim | 9.1 to 10.1 dB | 9.57 dB (code 3) | 9.63 dB | 9.58 dB |
-| Gain at 1 kHz, low range, same code | -0.5 to 0.5 dB | 0.13 dB | 0.18 dB | 0.17 dB |
-| Input-referred noise, A-weighted, high range | at most 20 uVrms | 16.1 uVrms | 10.7 uVrms | 49.5 uVrms |
-| THD at 250 mVrms, 1 kHz, high range | at most 1 % | 0.10 % | 0.97 % | 1.17 % |
-| High-pass corner, high / low range, worst of -40, 27, 85 C | at most 10 Hz | 0.41 / 0.15 Hz | 0.18 / 0.065 Hz | 0.97 / 0.34 Hz at 85 C, no operating point at 27 C |
-| Supply rejection at 1 kHz, worst sample | at least 50 dB | 53.8 dB | 42.4 dB | 51.1 dB (19 samples) |
-| Output offset, worst sample | at most 30 mV | 25.2 mV | 24.7 mV | 25.3 mV (19 samples) |
-| CMFB loop phase margin, worse range | at least 55 deg | 103.6 deg | loop gain below 1 | 96.5 deg |
-| Differential loop phase margin, worse range | at least 55 deg | 88.6 deg | 88.8 deg | 88.9 deg |
-| Whole circuit, worst 1 kHz gain error of both ranges, clock running | at most 0.5 dB | 0.13 dB | 0.18 dB | 0.16 dB |
-| Start-up to a settled output | at most 1000 us | 100.0 us | 489.9 us | 100.0 us |
-| CMFB sensed error at +/-0.25 V per side | at most 10 mV | 6.3 mV | 6.5 mV | 5.3 mV |
-| Gate node offset from leakage, 85 C | at most 20 mV | 2.6 mV | 4.5 mV | 1.4 mV |
-| Parked gate-to-bulk margin into accumulation | at least 0 mV | -593 mV | -687 mV | -601 mV |
+| Row | Limit | Core | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| Supply current at 1.2 V, 27 C, clock running | at most 20 uA | extracted | 14.15 uA | 14.16 uA | 14.36 uA |
+| Gain at 1 kHz, high range, after trim, both paths | 9.1 to 10.1 dB | extracted | 9.581 to 9.584 dB | 9.638 to 9.641 dB | 9.544 to 9.547 dB |
+| Gain at 1 kHz, low range, same code | -0.5 to 0.5 dB | extracted | 0.141 to 0.143 dB | 0.187 to 0.189 dB | 0.173 to 0.175 dB |
+| Input-referred noise, A-weighted, high range | at most 20 uVrms | extracted | 13.11 uVrms | 11.60 uVrms | 15.39 uVrms |
+| THD at 250 mVrms, 1 kHz, high range | at most 1 % | extracted | 0.43 % | 0.75 % | 0.37 % |
+| High-pass corner, high range, worst of -40, 27, 85 C | at most 10 Hz | extracted | 1.55 Hz | 0.59 Hz | 3.93 Hz |
+| High-pass corner, low range, worst of -40, 27, 85 C | at most 10 Hz | extracted | 0.54 Hz | 0.20 Hz | 1.44 Hz |
+| Supply rejection at 1 kHz, 20 samples | at least 50 dB | extracted | 53.5 to 64.0 dB | 50.7 to 69.7 dB | 52.9 to 66.7 dB |
+| CMFB loop phase margin, both ranges | at least 55 deg | extracted | 83.5 deg | 77.6 deg | 85.4 deg |
+| Differential loop phase margin, both ranges | at least 55 deg | extracted | 89.3 deg | 88.7 deg | 89.8 deg |
+| Whole circuit, worst 1 kHz gain error of both ranges, clock running | at most 0.5 dB | extracted | 0.141 dB | 0.187 dB | 0.172 dB |
+| Start-up to a settled output | at most 1000 us | extracted | 129.6 us | 89.0 us | 131.8 us |
+| Start-up over 2 mismatch samples (project row) | at most 1000 us | extracted | 136.5 to 146.1 us | | |
+| Settle release from a reset at 20 us (project row) | 140 to 160 us | extracted | 146.4 us | 146.4 us | 146.4 us |
+| 20 kHz tone gain after the release, code 4 (project row) | 8.1 to 11.1 dB | extracted | 9.28 dB | 8.69 dB | 9.83 dB |
+| Output offset, 20 samples (project row) | at most 30 mV | extracted | 0.08 to 5.30 mV | 0.12 to 5.84 mV | 0.53 to 5.30 mV |
+| Tail margin above saturation, 20 samples (project row) | at least 50 mV | extracted | 70.3 to 79.5 mV | 52.8 to 64.2 mV | 83.6 to 90.5 mV |
+| Gate-level servo phase margin, both servos (project row) | at least 55 deg | extracted | 73.0 deg | 77.3 deg | 60.5 deg |
+| Gate bias settling from the ramps (project row) | at most 250 us | extracted | 220.4 us | 199.1 us | 236.1 us |
+| Loop phase margin with settle held (project row) | at least 55 deg | extracted | 79.6 deg | 81.3 deg | 76.5 deg |
+| CMFB sensed error at +/-0.25 V per side (project row) | at most 10 mV | schematic | 6.27 mV | 6.80 mV | 6.01 mV |
+| Gate node offset from leakage, -40 and 85 C (project row) | at most 20 mV | schematic | 3.65 mV | 4.53 mV | 4.12 mV |
+| Input node shift of R_F alone at full scale, 85 C (project row) | at most 10 mV | schematic | 3.28 mV | 4.78 mV | 2.69 mV |
+| Parked gate-to-bulk margin into accumulation (project row, open) | at least 0 mV | extracted | -686 mV | -903 mV | -463 mV |
 
-The noise figure is an estimate from `.noise` with path L held on. PSP does not model the flicker-noise reset that the switching relies on, so the figure takes no credit for it. The stretch row of 12 uVrms at tt is not met (16.1 uVrms). The other stretch row, output ripple at tt over 20 mismatch samples, is not met either (0.47 to 9.5 mV peak against 2 mV).
+The drawn input stage's own configuration gives `gain_extracted`, the worst gain error of both ranges and both paths after the trim search, of 0.144, 0.190 and 0.177 dB at tt, slow_cold and fast_hot in the same CI run (limit 0.5 dB), with no DRC violation in the kit's KLayout deck and an LVS match. Its area is 109,180 um2 (`doc/inamp.png`). Both planted faults were caught: the C_F sub-array bypass by `gain_high`, the input wells tied to a drain by LVS.
 
-A whole-circuit transient with the clock running costs about 42 CPU minutes per simulated millisecond. The `system` log at tt in that run gives 648 and 598 s of analysis for the 0.25 ms of the high and low range, each with its own operating point, on a machine running eight simulations at once. Most of the time goes into the kit's cells at each clock edge (`doc/notes/clocked-transient.md`). Each whole CI run took 55 to 60 minutes on 8 cores, so it misses its 30-minute aim. The corner results show where the first cut stands: the gate bias of the input devices does not track process and temperature yet, which starves both tails at slow_cold (`doc/notes/gate-bias-tracking.md`), and the held-clock operating points at fast_hot need raised iteration limits (`doc/notes/fast-hot-operating-point.md`).
+The noise figure is an estimate from `.noise` with path L held on. PSP does not model the flicker-noise reset that the switching relies on, so the figure takes no credit for it. The two stretch rows are not met: `noise_typical` reads 13.11 uVrms at tt against 12, and the output ripple at tt reads 0.42 to 8.99 mV peak over 20 samples against 2 mV. The rows of the real-number model and the logic, and the accumulation row, stand in `signoff/pending`, as do three findings of the crossings (`doc/crossings.md`, made by `make crossings` outside CI): THD above 1 % at 1.08 V and 85 C, the outputs near vdd in one mismatch sample at the cold crossings, and no operating point at sf with 1.32 V and 85 C (`doc/notes/crossing-misses.md`).
+
+The `system` logs of this run give 531 and 476 s of analysis for the 0.3 ms of the high and low range at tt, and 621 and 534 s at slow_cold, on a machine running up to ten simulations at once: 26 to 35 CPU minutes per simulated millisecond of the whole circuit with the clock running. signoff starts the benches in the order of the locked rows, so `system` starts 13 minutes into the run and sets its end; the CI run misses its 30-minute aim and stays within 45 minutes.
 
 ## Use
 
