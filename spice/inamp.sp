@@ -139,9 +139,10 @@ xrp_tail rep_tp ibias vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u
 
 * TAIL TARGETS
 * The difference of two gate-source voltages at a large density ratio follows the tails'
-* saturation voltage, about 4.6 kT/q, with a margin that stays near constant over the corners.
-xtn_src tn_ref ibias vdd vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; about 0.25 uA, since 11 um left one sample 47 mV of NMOS tail margin at slow_cold
-xtn_diode tn_ref tn_ref vss vss sg13_lv_nmos w=0.8u l=1.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 0.25 uA, about 250 times the follower density
+* saturation voltage, about 4.6 kT/q. The margin still grows from slow_cold to fast_hot, so
+* slow_cold with mismatch sets the target.
+xtn_src tn_ref ibias vdd vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 8 um rather than 11 um, since 11 um left one sample 47 mV of NMOS tail margin at slow_cold
+xtn_diode tn_ref tn_ref vss vss sg13_lv_nmos w=0.8u l=1.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 0.27 uA at tt, about 290 times the follower density
 xtn_follow vdd tn_ref target_n vss sg13_lv_nmos w=60u l=2u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
 xtn_snk target_n small vss vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtp_snk tp_ref small vss vss sg13_lv_nmos w=6u l=16u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
