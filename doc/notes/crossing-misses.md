@@ -34,4 +34,4 @@ mismatch (`cmfb_loop`, `diff_loop`, `noise`, `gain` and `thd`), with NaN at the 
 of the input node after gmin stepping, source stepping and the transient fallback. Both
 mismatch samples of `psrr` converged there and met their rows. `psrr` sample 2 at ss_hot_low
 failed the same way. The node shunt that mended the sign-off corners (`fast-hot-operating-point.md`)
-is in these runs.
+is in these runs, at the 1e-15 S of that commit.
