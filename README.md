@@ -13,7 +13,7 @@ A switched-bias preamplifier for a MEMS microphone on IHP SG13G2, for an always-
 
 ## Results
 
-Every figure below comes from the whole sign-off of `.ci/run` on a clean clone of commit a2b9288 (2026-12-24, 8 cores, both configurations side by side; CI wall time 2303 s, verdicts SIGNOFF OPEN for `preamp`, all open items in `signoff/pending`, and SIGNOFF PASS for `inamp`). Every preamplifier bench that holds the input stage simulates it extracted from its layout (Magic, capacitance only), with the CMFB amplifier, coupling capacitors, pseudo-resistors and C_F array from their schematics and the phase generator as its netlist of kit cells; signoff calls such rows "met on the schematic" because of those blocks. The rows marked "schematic" in the Core column run a block alone with no input stage. Mismatch rows give the range over signoff's 20 fixed-seed samples (2 for `startup_mismatch`).
+Every figure below comes from the whole sign-off of `.ci/run` on a clean clone of commit a72b4cf (2026-12-24, 8 cores, both configurations side by side; CI wall time 2156 s, verdicts SIGNOFF OPEN for `preamp`, all open items in `signoff/pending`, and SIGNOFF PASS for `inamp`). The run of commit a2b9288, with the same design and settings, gave the same preamplifier figures in 2303 s. Every preamplifier bench that holds the input stage simulates it extracted from its layout (Magic, capacitance only), with the CMFB amplifier, coupling capacitors, pseudo-resistors and C_F array from their schematics and the phase generator as its netlist of kit cells; signoff calls such rows "met on the schematic" because of those blocks. The rows marked "schematic" in the Core column run a block alone with no input stage. Mismatch rows give the range over signoff's 20 fixed-seed samples (2 for `startup_mismatch`).
 
 | Row | Limit | Core | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -42,11 +42,11 @@ Every figure below comes from the whole sign-off of `.ci/run` on a clean clone o
 | Input node shift of R_F alone at full scale, 85 C (project row) | at most 10 mV | schematic | 3.28 mV | 4.78 mV | 2.69 mV |
 | Parked gate-to-bulk margin into accumulation (project row, open) | at least 0 mV | extracted | -686 mV | -903 mV | -463 mV |
 
-The drawn input stage's own configuration gives `gain_extracted`, the worst gain error of both ranges and both paths after the trim search, of 0.144, 0.190 and 0.177 dB at tt, slow_cold and fast_hot in the same CI run (limit 0.5 dB), with no DRC violation in the kit's KLayout deck and an LVS match. Its area is 109,180 um2 (`doc/inamp.png`). Both planted faults were caught: the C_F sub-array bypass by `gain_high`, the input wells tied to a drain by LVS.
+The drawn input stage's own configuration gives `gain_extracted`, the worst gain error of both ranges and both paths after the trim search, of 0.143, 0.189 and 0.175 dB at tt, slow_cold and fast_hot in the same CI run (limit 0.5 dB), with no DRC violation in the kit's KLayout deck and an LVS match. Its area is 109,180 um2 (`doc/inamp.png`). Both planted faults were caught: the C_F sub-array bypass by `gain_high`, the input wells tied to a drain by LVS.
 
 The noise figure is an estimate from `.noise` with path L held on. PSP does not model the flicker-noise reset that the switching relies on, so the figure takes no credit for it. The two stretch rows are not met: `noise_typical` reads 13.11 uVrms at tt against 12, and the output ripple at tt reads 0.42 to 8.99 mV peak over 20 samples against 2 mV. The rows of the real-number model and the logic, and the accumulation row, stand in `signoff/pending`, as do three findings of the crossings (`doc/crossings.md`, made by `make crossings` outside CI): THD above 1 % at 1.08 V and 85 C, the outputs near vdd in one mismatch sample at the cold crossings, and no operating point at sf with 1.32 V and 85 C (`doc/notes/crossing-misses.md`).
 
-The `system` logs of this run give 531 and 476 s of analysis for the 0.3 ms of the high and low range at tt, and 621 and 534 s at slow_cold, on a machine running up to ten simulations at once: 26 to 35 CPU minutes per simulated millisecond of the whole circuit with the clock running. signoff starts the benches in the order of the locked rows, so `system` starts 13 minutes into the run and sets its end; the CI run misses its 30-minute aim and stays within 45 minutes.
+The `system` logs of this run give 455 and 507 s of analysis for the 0.3 ms of the high and low range at tt, and 602 and 600 s at slow_cold, on a machine running up to ten simulations at once: 25 to 34 CPU minutes per simulated millisecond of the whole circuit with the clock running. signoff starts the benches in the order of the locked rows, so `system` starts 9 to 13 minutes into the run and sets its end; the CI run misses its 30-minute aim and stays within 45 minutes.
 
 ## Use
 
