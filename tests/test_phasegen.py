@@ -2,47 +2,15 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-DELAY_CELL = "sg13g2_dlygate4sd3_1"
-DELAY_NS = 0.4
+sys.path.insert(0, str(ROOT / "rtl"))
 
-
-def kit_models():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        pytest.fail("PDK_ROOT is not set")
-    folder = Path(pdk_root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-    if not folder.is_dir():
-        pytest.fail(f"no cell models in {folder}")
-    return folder
-
-
-def cell_library(destination):
-    """Copy the kit's cell models in a form that Icarus compiles.
-
-    Icarus rejects the specify blocks, which hold zero delays only, so they
-    are removed, and the delayed copies of the inputs that their timing checks
-    drive become plain wires. The delay cell gets a fixed delay instead,
-    because the testbench checks the order of the phases at each clock edge.
-    """
-    text = (kit_models() / "sg13g2_stdcell.v").read_text()
-    text = re.sub(r"\bspecify\b.*?\bendspecify\b", "", text, flags=re.S)
-
-    def plain_wires(match):
-        names = re.findall(r"delayed_(\w+)", match.group(0))
-        return match.group(0) + "".join(f"\n\tassign delayed_{n} = {n};" for n in names)
-
-    text = re.sub(r"wire delayed_[^;]*;", plain_wires, text)
-    pattern = rf"(module {DELAY_CELL}\b.*?)\bbuf \(X, A\);(.*?endmodule)"
-    text, count = re.subn(pattern, rf"\1buf #({DELAY_NS}) (X, A);\2", text, flags=re.S)
-    assert count == 1, f"{DELAY_CELL} model not found"
-    cells = destination / "cells.v"
-    cells.write_text(text)
-    return [cells, kit_models() / "sg13g2_udp.v"]
+from icarus_cells import write_cells  # noqa: E402
 
 
 def simulate(design, folder):
@@ -52,7 +20,7 @@ def simulate(design, folder):
         pytest.fail("iverilog or vvp not found on PATH")
 
     image = folder / "phasegen_tb.vvp"
-    sources = [ROOT / "tests/phasegen_tb.sv", design] + cell_library(folder)
+    sources = [ROOT / "tests/phasegen_tb.sv", design] + write_cells(folder)
     compile_run = subprocess.run(
         [iverilog, "-g2012", "-o", str(image), "-s", "phasegen_tb"]
         + [str(path) for path in sources],
