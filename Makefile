@@ -92,3 +92,14 @@ build/crossings/%.log: views
 	signoff sim $(CROSSING_CONFIG) $(notdir $*) -j 1 --corner $(patsubst %/,%,$(dir $*)) \
 	  --samples $(if $(filter psrr,$(notdir $*)),2,0) \
 	  --out build/crossings/$* > $@ 2>&1; echo "exit $$?" >> $@
+
+# DATASHEET
+# The table and curves of doc/datasheet.md from one sign-off run's own outputs, by default those
+# of the last `make check`. KLayout's Python draws the curves, because matplotlib is not installed.
+RUN ?= build/signoff/preamp
+RUN_KIND ?= sign-off run
+THD_SWEEP ?= build/model/thd_sweep.csv
+
+.PHONY: datasheet
+datasheet:
+	$(KLAYOUT_PYTHON) doc/datasheet.py --run $(RUN) --kind "$(RUN_KIND)" --thd $(THD_SWEEP)
