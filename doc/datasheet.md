@@ -1,0 +1,148 @@
+# helm-preamp datasheet
+
+helm-preamp is a switched-bias preamplifier for a MEMS microphone on IHP SG13G2, for an always-listening voice chip. It reads a 2 pF capacitive microphone biased at 3.3 V and drives a differential ADC input from a 1.08 to 1.32 V supply, with a gain of 9.6 dB (high range) or 0 dB (low range). Two input paths take turns every half period of a 140 kHz clock, so each input pair spends half its time parked with its sources and drains at the opposite rail.
+
+## Block diagram
+
+```
+ vmic ─R_B─┬─ micp ─C_C─ inp ─┬─C_G─ gate nodes ─┐                 ┌─ outn ─┐
+           │                  ├─shift─R_G─┘      │ inamp: L and R  │        ├─ 2 pF each
+ vmic ─R_B─┴─ micn ─C_C─ inn ─┼─ (same) ─────────┤ pairs, shared   ├─ outp ─┘
+                              └─ R_F ∥ C_F array to the opposite output
+   ibias ─── bias chain ─── tails, cascodes ◄── cmfb (DDA, vcm)
+   clk, rst_n, range ── phasegen ── gate, drain, park (L, R), settle, range_hi
+```
+
+The microphone signal reaches the virtual ground of an inverter-based cascode stage (`inamp`) through the coupling capacitor C_C, which lets the microphone sit at its high bias while the amplifier runs from the low supply. C_F, a switched MIM array with a 3-bit trim, sets the gain against the 1.5 pF series value of the microphone and C_C, and the pseudo-resistor R_F closes the DC loop. A differential difference amplifier (`cmfb`) holds the output common mode at `vcm`. The phase generator (`phasegen`) is the only logic.
+
+## Pins
+
+| Pin | Kind | Function |
+|---|---|---|
+| `vdd` | supply | 1.08 to 1.32 V, shared by the analog core and the phase generator |
+| `vss` | ground | |
+| `vmic` | supply | 3.3 V microphone bias, feeds R_B and the settle level shifter |
+| `micp` | analog input, 3.3 V | microphone plate |
+| `micn` | analog input, 3.3 V | plate of the matched 2 pF dummy |
+| `outp`, `outn` | analog output | differential output, v(outp) - v(outn) = (C_s / C_F) v_mic, into 2 pF each |
+| `ibias` | analog input | 1 uA reference, sunk from the pin by the bench, sets every bias |
+| `clk` | digital input | 140 kHz path clock, path R is active while it is high |
+| `rst_n` | digital input | reset, active low, holds path L on and asserts settle |
+| `range` | digital input | 1 selects the high range (9.6 dB), 0 the low range (0 dB) |
+| `trim2`, `trim1`, `trim0` | digital input | gain trim, code 4 nominal |
+
+C_s is the series value of the microphone and C_C (1.5 pF). Every digital input is at `vdd` level.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply `vdd` | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Microphone bias `vmic` | | 3.3 | | V |
+| Clock `clk` | | 140 | | kHz |
+| Bias current `ibias` | | 1 | | uA |
+| Microphone capacitance, and its dummy | | 2 | | pF |
+| ADC load on each output | | 2 | | pF |
+
+The testbenches drive every digital input through 1 kOhm with 5 ns edges. The sign-off corners are:
+
+| Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.2 | 27 | typical |
+| slow_cold | ss | 1.08 | -40 | wcs |
+| fast_hot | ff | 1.32 | 85 | bcs |
+
+## Operation
+
+- Path R is active while `clk` is high and path L while it is low. At each edge the incoming path connects before the outgoing path disconnects and parks.
+- In the high range C_F is 0.5 pF (9.6 dB). In the low range it is switched up to 1.5 pF (0 dB) for a higher acoustic overload point.
+- `range` is synchronised by two flip-flops, and the C_F array follows the synchronised copy `range_hi`.
+- Settle is asserted while `rst_n` is low, for 16 clock periods after it rises, and again after every change of `range`. Its switches short R_B, R_F and R_G, so the C_F array switches while every high-ohmic node is held.
+- The trim code scales C_F in both ranges alike. Production sets it once, and the benches that judge gain search it before they measure.
+
+## Characteristics
+
+Each row of the sign-off stands below with its limit and its least, typical and greatest value over the corners. Typ is the tt corner at 27 C and 1.2 V. Where the tt corner holds several values there (both ranges or paths, the mismatch samples), or the row runs only at other temperatures, Typ gives their range. Values counts every corner, temperature and mismatch sample of the row.
+
+The Netlist column says what each figure was simulated on:
+
+- extracted core: the bench holds the input stage as extracted from its layout (Magic, capacitance only). The other blocks that it holds come from their schematics (the CMFB amplifier, coupling capacitors, pseudo-resistors and C_F array) and the phase generator is its netlist of kit cells, which is why signoff calls most of these rows "met on the schematic".
+- schematic: the bench runs one block alone, with no input stage (`cmfb_sweep` the CMFB amplifier, `leakage` and `rf_swing` the pseudo-resistors).
+- model: the real-number model. Its agreement row compares the model with the whole circuit, which holds the extracted core.
+- RTL in Icarus and routed layout (OpenROAD): the phase generator's own bench and flow.
+
+PSP does not model the flicker-noise reset on which the switching relies, so the noise figure is an estimate from `.noise` with one path held on and takes no credit for it.
+
+<!-- BEGIN results: written by `make datasheet` (doc/datasheet.py), do not edit -->
+The figures below come from the clean-clone CI run of commit a72b4cf on 2026-12-24 (`signoff run signoff/preamp.toml`), read from its `spec/values.csv` by `make datasheet`.
+signoff's verdict on that run was SIGNOFF OPEN. It reported these rows as not passed: `model_gain`, `logic_bench`, `logic_route`, `logic_slack`, `accumulation`.
+
+| Row | Limit | Min | Typ | Max | Unit | Values | Netlist |
+|---|---|---|---|---|---|---|---|
+| `supply_current`: Supply current with the clock running, at 1.2 V and 27 C (transistors) | at most 20 | 14.15 | 14.15 | 14.36 | uA | 3 | extracted core |
+| `gain_high`: Gain at 1 kHz, high range (extracted core) | 9.1 to 10.1 | 9.544 | 9.581 to 9.584 | 9.641 | dB | 6 | extracted core |
+| `gain_low`: Gain at 1 kHz, low range (extracted core) | -0.5 to 0.5 | 0.1409 | 0.1409 to 0.1433 | 0.1888 | dB | 6 | extracted core |
+| `noise`: Input-referred noise, A-weighted, 20 Hz to 20 kHz, high range (estimate from .noise with one path held on) | at most 20 | 11.6 | 13.11 | 15.39 | uVrms | 3 | extracted core |
+| `thd`: THD at 250 mVrms differential output and 1 kHz, high range (transistor transient) | at most 1 | 0.3668 | 0.4305 | 0.7488 | % | 3 | extracted core |
+| `highpass_high`: High-pass corner, high range, at both ends of the temperature range (transistors) | at most 10 | 0.0008647 | 0.03419 | 3.93 | Hz | 9 | extracted core |
+| `highpass_low`: High-pass corner, low range, at both ends of the temperature range (transistors) | at most 10 | 0.0002925 | 0.01161 | 1.442 | Hz | 9 | extracted core |
+| `psrr`: Supply rejection at 1 kHz, referred to the microphone input, over mismatch (transistors) | at least 50 | 50.73 | 53.53 to 63.97 | 69.69 | dB | 60 | extracted core |
+| `cmfb_phase_margin`: Phase margin of the common-mode feedback loop, both ranges (transistors) | at least 55 | 77.61 | 83.51 to 89.35 | 91.36 | deg | 6 | extracted core |
+| `ripple`: Differential output ripple at the clock frequency from swapping paths, peak, over mismatch, before any trim | at most 2 (stretch) | 0.4219 | 0.4219 to 8.99 | 8.99 | mV | 20 | extracted core |
+| `noise_typical`: Input-referred noise as above, at the typical corner | at most 12 (stretch) | 13.11 | 13.11 | 13.11 | uVrms | 1 | extracted core |
+| `function_typical`: Whole circuit with the clock running, both ranges: worst error of the 1 kHz gain | at most 0.5 | 0.1407 | 0.1407 | 0.1407 | dB | 1 | extracted core |
+| `function`: Whole circuit with the clock running, both ranges: worst error of the 1 kHz gain | at most 0.5 | 0.1407 | 0.1407 | 0.1871 | dB | 3 | extracted core |
+| `loop_phase_margin`: Phase margin of the differential capacitive feedback loop, both ranges (transistors) | at least 55 | 88.69 | 89.31 to 90.57 | 91.24 | deg | 6 | extracted core |
+| `startup`: From the supply and microphone bias ramps to the output held within 10 mV differential and 20 mV common mode | at most 1000 | 89.01 | 129.6 | 131.8 | us | 3 | extracted core |
+| `model_gain`: Real-number model against the transistors, gain at 1 kHz, both ranges | at most 0.3 |  | not in this run |  | dB | 0 | model and extracted core |
+| `logic_bench`: Failed checks of the phase generator's bench, reset test included | at most 0 |  | not in this run |  |  | 0 | RTL in Icarus |
+| `logic_route`: Routing and design-rule violations of the phase generator | at most 0 |  | not in this run |  |  | 0 | routed layout (OpenROAD) |
+| `logic_slack`: Worst setup and hold slack of the phase generator | at least 0 |  | not in this run |  | ns | 0 | routed layout (OpenROAD) |
+| `output_offset`: Differential output offset at the operating point over the mismatch samples, so the split gate bias closes the differential DC loop | at most 30 | 0.07518 | 0.07518 to 5.304 | 5.836 | mV | 60 | extracted core |
+| `gate_offset`: Worst offset of a gate node from the shifter output that biases it, from leakage into the teraohm nodes, at both ends of the temperature range | at most 20 | 1.356 | 2.578 to 3.653 | 4.526 | mV | 6 | schematic |
+| `accumulation`: Parked input devices driven beyond flat band, with the clock running: the worst margin of the gate-to-bulk voltage into accumulation | at least 0 | -903.4 | -686.5 | -462.8 | mV | 3 | extracted core |
+| `cmfb_linearity`: Common-mode error that the CMFB amplifier senses with +/-0.25 V differential on each output | at most 10 | 6.013 | 6.265 | 6.804 | mV | 6 | schematic |
+| `rf_shift`: Worst shift of an input node's DC level from its output's, R_F alone under a full-scale 1 kHz swing at 85 C | at most 10 | 2.685 | 3.28 | 4.783 | mV | 3 | schematic |
+| `settle_loop_phase_margin`: Phase margin of the differential feedback loop with settle held, R_F and R_G shorted by their settle switches, both ranges (transistors) | at least 55 | 76.47 | 79.64 to 93.59 | 93.59 | deg | 6 | extracted core |
+| `startup_mismatch`: Start-up as the startup row, over fixed-seed mismatch samples, so that the differential output has to settle too | at most 1000 | 136.5 | 136.5 to 146.1 | 146.1 | us | 2 | extracted core |
+| `settle_release`: Fall of the vmic-level settle node after the 16-period settle window, from a reset released at 20 us (146 us by the count) | 140 to 160 | 146.4 | 146.4 | 146.4 | us | 3 | extracted core |
+| `startup_tone`: Gain of a 10 mV, 20 kHz tone applied after the settle release, at trim code 4 with no search: 9.6 dB within 1.5 dB, which holds the +/-0.7 dB of the capacitor corners and the loop's error at 20 kHz (0.3 dB at tt), while a held settle switch gives -20 dB or less | 8.1 to 11.1 | 8.693 | 9.276 | 9.826 | dB | 3 | extracted core |
+| `tail_margin`: Worst drain-source voltage of the input stage's tails above PSP's saturation voltage, from the held-clock operating point of the psrr deck, over the mismatch samples | at least 50 | 52.82 | 70.33 to 79.5 | 90.46 | mV | 60 | extracted core |
+| `bias_loop_phase_margin`: Phase margin of both gate-level servos of the input stage (transistors) | at least 55 | 60.53 | 73.03 to 81.53 | 82.95 | deg | 6 | extracted core |
+| `bias_startup`: Gate bias from the supply and microphone bias ramps, clock held: both tail nodes within 5 mV of their level at 300 us | at most 250 | 199.1 | 220.4 | 236.1 | us | 3 | extracted core |
+<!-- END results -->
+
+## Curves
+
+<!-- BEGIN curves: written by `make datasheet` (doc/datasheet.py), do not edit -->
+Every curve comes from the clean-clone CI run of commit a72b4cf on 2026-12-24 (`signoff run signoff/preamp.toml`), except the THD sweep of the real-number model.
+
+### Gain against frequency
+
+![Gain of both ranges against frequency at 27 C](datasheet_gain.png)
+
+Gain of both ranges at tt, slow_cold and fast_hot, 27 C, trim code 4 with no trim search and path L held on (`highpass` bench, extracted core). The dashed line marks the 10 Hz limit of the high-pass corner. The highest corner of the run, 3.93 Hz in the high range, lies at fast_hot and 85 C.
+
+### Input-referred noise
+
+![Input-referred noise density, plain and A-weighted](datasheet_noise.png)
+
+Noise density of the high range referred to the microphone source, from `.noise` with path L held on (`noise` bench, extracted core), plain and with the A-weighting of the noise measurement. The legend gives the A-weighted noise from 20 Hz to 20 kHz, the `noise` row.
+
+### Distortion against output level
+
+The real-number model's THD sweep (`make model-thd`, `build/model/thd_sweep.csv`) had not been run when this datasheet was written, so no curve is shown.
+
+### Supply rejection and output offset over mismatch
+
+![Supply rejection against output offset of each mismatch sample](datasheet_mismatch.png)
+
+Supply rejection at 1 kHz against the output offset at the operating point, for each of the 20 fixed-seed mismatch samples at every corner (`psrr` bench, extracted core). The dashed line is the supply rejection limit. The output offset limit is at most 30 mV.
+<!-- END curves -->
+
+## Layout
+
+<img src="inamp.png" width="600" alt="Layout of the input stage">
+
+The input stage as drawn in Magic from the kit's device generators, with the two paths common-centroid, pictured by `make picture`. It has a sign-off configuration of its own (kind analog), which requires no DRC violation, an LVS match and the gain of the extracted stage within its limits.
