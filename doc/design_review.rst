@@ -40,8 +40,8 @@ table, which names the run that made them.
        ``range``.
      - serious
      - Every deck that starts settled places the registers in their finished state with
-       ``.nodeset`` and a 1 kOhm keeper on each register's slave node (the nodeset alone did
-       not survive gmin stepping), and stops with an error unless ``settle`` is low and
+       ``.nodeset`` and a 10 Ohm keeper on each register's slave node (the nodeset alone did
+       not survive gmin stepping, and 1 kOhm lost the state at fast_hot), and stops with an error unless ``settle`` is low and
        ``range_hi`` equals ``range``.
      - Every held-clock deck; ``system`` checks both levels through each transient.
    * - 4
