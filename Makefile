@@ -97,9 +97,10 @@ build/crossings/%.log: views
 # The table and curves of doc/datasheet.md from one sign-off run's own outputs, by default those
 # of the last `make check`. KLayout's Python draws the curves, because matplotlib is not installed.
 RUN ?= build/signoff/preamp
+STAGE_RUN ?= $(dir $(RUN))inamp
 RUN_KIND ?= sign-off run
 THD_SWEEP ?= build/model/thd_sweep.csv
 
 .PHONY: datasheet
 datasheet:
-	$(KLAYOUT_PYTHON) doc/datasheet.py --run $(RUN) --kind "$(RUN_KIND)" --thd $(THD_SWEEP)
+	$(KLAYOUT_PYTHON) doc/datasheet.py --run $(RUN) --stage-run $(STAGE_RUN) --kind "$(RUN_KIND)" --thd $(THD_SWEEP)

@@ -256,6 +256,9 @@ def load_config(path, root=ROOT):
         for cell in part.get("cell", []):
             if "layout" in cell:
                 config.drawn.add(cell["name"])
+        library = part.get("library", {})
+        if "layout" in library:
+            config.drawn.update(library.get("cells", []))
         for row in part.get("spec", []):
             name, figure = row.get("name", ""), row.get("figure", "")
             if not NAME.match(name) or "." not in figure:
@@ -767,7 +770,7 @@ def replace_block(text, name, body):
     return f"{head}{begin}\n{body.strip()}\n{end}{tail}"
 
 
-def results_block(run_text, verdict, not_passed, config, grouped):
+def results_block(run_text, verdict, not_passed, config, grouped, stage):
     lines = [
         f"The figures below come from {run_text}, read from its `spec/values.csv` by `make datasheet`.",
         f"signoff's verdict on that run was SIGNOFF {verdict}.",
@@ -775,8 +778,22 @@ def results_block(run_text, verdict, not_passed, config, grouped):
     if not_passed:
         names = ", ".join(f"`{name}`" for name in not_passed)
         lines[-1] += f" It reported these rows as not passed: {names}."
-    lines += ["", "| Row | Limit | Min | Typ | Max | Unit | Values | Netlist |",
-              "|---|---|---|---|---|---|---|---|"]
+    lines += ["", *row_table(config, grouped)]
+
+    stage_verdict, stage_not_passed, stage_config, stage_grouped = stage
+    lines += ["", "The input stage has a sign-off configuration of its own (`signoff run signoff/inamp.toml`),"
+              " run beside the one above in the same CI run, which simulates its extracted layout inside"
+              f" the whole circuit. Its verdict was SIGNOFF {stage_verdict}."]
+    if stage_not_passed:
+        names = ", ".join(f"`{name}`" for name in stage_not_passed)
+        lines[-1] += f" It reported these rows as not passed: {names}."
+    lines += ["", *row_table(stage_config, stage_grouped)]
+    return "\n".join(lines)
+
+
+def row_table(config, grouped):
+    lines = ["| Row | Limit | Min | Typ | Max | Unit | Values | Netlist |",
+             "|---|---|---|---|---|---|---|---|"]
     typical = nominal(config)
     for spec in config.specs:
         label = f"`{spec.name}`: {describe(spec.about)}" if spec.about else f"`{spec.name}`"
@@ -790,7 +807,7 @@ def results_block(run_text, verdict, not_passed, config, grouped):
             figures, count = ["", "not in this run", ""], 0
         cells = [label, spec.limit(), *figures, spec.unit, str(count), source]
         lines.append(f"| {' | '.join(cells)} |")
-    return "\n".join(lines)
+    return lines
 
 
 def curves_block(run_text, grouped, pairs, thd_text, config):
@@ -856,7 +873,7 @@ def run_description(run, kind, commit, date):
     return f"the {kind} of commit {commit} on {date} (`signoff run signoff/preamp.toml`)"
 
 
-def read_report(path):
+def read_report(path, name="preamp"):
     try:
         report = json.loads(read_text(path))
         verdict = report["verdict"]
@@ -864,8 +881,8 @@ def read_report(path):
         not_passed = [item["name"] for item in items if item["status"] != "pass"]
     except (ValueError, KeyError, TypeError) as error:
         raise DatasheetError(f"{path}: cannot read the verdict and rows ({error})") from None
-    if report.get("name") != "preamp":
-        raise DatasheetError(f"{path}: a report of '{report.get('name')}', not of preamp")
+    if report.get("name") != name:
+        raise DatasheetError(f"{path}: a report of '{report.get('name')}', not of {name}")
     return verdict, not_passed
 
 
@@ -900,6 +917,12 @@ def build(args):
     verdict, not_passed = read_report(run / "report.json")
     run_text = run_description(run, args.kind, args.commit, args.date)
 
+    stage_run = Path(args.stage_run)
+    stage_config = load_config(Path(args.stage_config))
+    stage_values = stage_run / "spec" / "values.csv"
+    stage_grouped = group_rows(read_values(stage_values), stage_config, stage_values)
+    stage = (*read_report(stage_run / "report.json", name="inamp"), stage_config, stage_grouped)
+
     gain = {}
     for corner in CORNERS:
         for level in RANGES:
@@ -914,7 +937,7 @@ def build(args):
     specs = {spec.name: spec for spec in config.specs}
 
     text = read_text(doc)
-    text = replace_block(text, "results", results_block(run_text, verdict, not_passed, config, grouped))
+    text = replace_block(text, "results", results_block(run_text, verdict, not_passed, config, grouped, stage))
     text = replace_block(text, "curves", curves_block(run_text, grouped, pairs,
                                                        thd_description(sweep, args.thd), config))
 
@@ -943,6 +966,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/preamp", help="folder of a signoff run of preamp")
     parser.add_argument("--config", default="signoff/preamp.toml")
+    parser.add_argument("--stage-run", default="build/signoff/inamp",
+                        help="folder of the same CI run's signoff run of the drawn input stage")
+    parser.add_argument("--stage-config", default="signoff/inamp.toml")
     parser.add_argument("--thd", default="build/model/thd_sweep.csv", help="THD sweep of the model")
     parser.add_argument("--doc", default="doc/datasheet.md")
     parser.add_argument("--kind", default="sign-off run", help="how the run is named in the datasheet")

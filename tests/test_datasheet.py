@@ -55,6 +55,20 @@ def make_run(folder):
     return folder
 
 
+def make_stage_run(folder):
+    """A run folder of the drawn input stage's own configuration."""
+    spec = folder / "spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                     "gain_extracted,tt,0.14,dB,layout\n"
+                                     "gain_extracted,slow_cold,0.19,dB,layout\n"
+                                     "gain_extracted,fast_hot,0.17,dB,layout\n")
+    report = {"name": "inamp", "verdict": "PASS",
+              "checks": {"spec": {"items": [{"name": "gain_extracted", "status": "pass"}]}}}
+    (folder / "report.json").write_text(json.dumps(report))
+    return folder
+
+
 def run_main(*args):
     out, err = io.StringIO(), io.StringIO()
     with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
@@ -247,7 +261,9 @@ def workspace(tmp_path):
     shutil.copyfile(ROOT / "doc" / "datasheet.md", doc / "datasheet.md")
     shutil.copyfile(ROOT / "doc" / "inamp.png", doc / "inamp.png")
     args = ["--run", run, "--doc", doc / "datasheet.md", "--thd", tmp_path / "thd_sweep.csv",
-            "--commit", "0123abc", "--date", "2026-01-02", "--config", ROOT / "signoff" / "preamp.toml"]
+            "--commit", "0123abc", "--date", "2026-01-02", "--config", ROOT / "signoff" / "preamp.toml",
+            "--stage-run", make_stage_run(tmp_path / "stage"),
+            "--stage-config", ROOT / "signoff" / "inamp.toml"]
     return run, doc, args
 
 
@@ -260,6 +276,8 @@ def test_datasheet_written(workspace):
     assert "| 9.1 to 10.1 | 9.54 | 9.58 to 9.6 | 9.64 | dB | 4 | extracted core |" in text
     assert "| at most 0.3 |  | not in this run |  | dB | 0 | model and extracted core |" in text
     assert "had not been run" in text
+    assert "Its verdict was SIGNOFF PASS." in text
+    assert "| at most 0.5 | 0.14 | 0.14 | 0.19 | dB | 3 | extracted core |" in text
     assert not (doc / "datasheet_thd.png").exists()
     for name in ("datasheet_gain.png", "datasheet_noise.png", "datasheet_mismatch.png"):
         assert datasheet.png_size(doc / name) == (600, 380)
@@ -285,6 +303,18 @@ def test_datasheet_fails_on_a_missing_curve(workspace):
     assert str(missing) in err
     assert (doc / "datasheet.md").read_text() == before
     assert not (doc / "datasheet_gain.png").exists()
+
+
+def test_datasheet_fails_on_a_stage_report_of_another_block(workspace, tmp_path):
+    _, doc, args = workspace
+    stage = make_stage_run(tmp_path / "other")
+    report = json.loads((stage / "report.json").read_text())
+    report["name"] = "preamp"
+    (stage / "report.json").write_text(json.dumps(report))
+    args[args.index("--stage-run") + 1] = stage
+    code, _, err = run_main(*args)
+    assert code == 1
+    assert "not of inamp" in err
 
 
 def test_datasheet_fails_without_its_blocks(workspace):
