@@ -1,58 +1,35 @@
+import contextlib
+import importlib.util
+import io
 import os
-import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "rtl"))
+CASES = ROOT / "tests" / "cases"
+MODEL = ROOT / "model" / "preamp.sv"
 
-from icarus_cells import write_cells  # noqa: E402
-
-
-def simulate(design, folder):
-    iverilog = shutil.which("iverilog")
-    vvp = shutil.which("vvp")
-    if iverilog is None or vvp is None:
-        pytest.fail("iverilog or vvp not found on PATH")
-
-    image = folder / "phasegen_tb.vvp"
-    sources = [ROOT / "tests/phasegen_tb.sv", design] + write_cells(folder)
-    compile_run = subprocess.run(
-        [iverilog, "-g2012", "-o", str(image), "-s", "phasegen_tb"]
-        + [str(path) for path in sources],
-        capture_output=True,
-        text=True,
-        timeout=300,
-    )
-    assert compile_run.returncode == 0, compile_run.stdout + compile_run.stderr
-
-    sim_run = subprocess.run(
-        [vvp, "-n", str(image)],
-        capture_output=True,
-        text=True,
-        timeout=600,
-        cwd=folder,
-    )
-    log = sim_run.stdout + sim_run.stderr
-    assert sim_run.returncode == 0, log
-    errors = [line for line in log.splitlines() if re.search(r"error|fail", line, re.I)]
-    assert not errors, "\n".join(errors)
-    assert re.search(r"^PASS phasegen_tb$", log, re.M), log
+SPEC = importlib.util.spec_from_file_location("bench_logic", ROOT / "bench" / "logic.py")
+logic = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(logic)
 
 
-def test_phasegen_rtl(tmp_path):
-    simulate(ROOT / "rtl/phasegen.sv", tmp_path)
+def run(*args):
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        code = logic.main([str(arg) for arg in args])
+    return code, out.getvalue(), err.getvalue()
 
 
-def test_phasegen_netlist(tmp_path):
+def synthesise(folder):
     yosys = shutil.which("yosys")
     if yosys is None:
         pytest.fail("yosys not found on PATH")
-    environment = dict(os.environ, TMPDIR="/tmp", PHASEGEN_BUILD=str(tmp_path))
+    folder.mkdir()
+    environment = dict(os.environ, TMPDIR="/tmp", PHASEGEN_BUILD=str(folder))
     synthesis = subprocess.run(
         [yosys, "-q", "-c", "rtl/synth.tcl"],
         capture_output=True,
@@ -62,4 +39,56 @@ def test_phasegen_netlist(tmp_path):
         env=environment,
     )
     assert synthesis.returncode == 0, synthesis.stdout + synthesis.stderr
-    simulate(tmp_path / "phasegen_netlist.v", tmp_path)
+    return folder / "phasegen_netlist.v"
+
+
+# TESTBENCH ON THE RTL AND THE NETLIST
+
+def test_bench_rtl(tmp_path):
+    code, out, err = run("--design", ROOT / "rtl/phasegen.sv", "--model", MODEL, "--work", tmp_path)
+    assert code == 0, err
+    assert out.splitlines() == ["failures = 0"], out
+
+
+def test_bench_netlist(tmp_path):
+    netlist = synthesise(tmp_path / "synth")
+    code, out, err = run("--design", netlist, "--model", MODEL, "--work", tmp_path / "run")
+    assert code == 0, err
+    assert out.splitlines() == ["failures = 0"], out
+
+
+# SUMMARY LINE
+
+def test_summary_of_a_failing_run():
+    assert logic.parse_failures((CASES / "logic_failures.log").read_text()) == 2
+
+
+def test_summary_of_a_clean_run():
+    assert logic.parse_failures((CASES / "logic_pass.log").read_text()) == 0
+
+
+@pytest.mark.parametrize("case", ["logic_no_summary.log", "logic_garbled.log", "logic_two_summaries.log"])
+def test_bad_summary_fails(case):
+    with pytest.raises(logic.BenchError):
+        logic.parse_failures((CASES / case).read_text())
+
+
+def test_empty_log_fails():
+    with pytest.raises(logic.BenchError):
+        logic.parse_failures("")
+
+
+def test_missing_model_fails(tmp_path):
+    code, out, err = run("--model", tmp_path / "absent.sv", "--work", tmp_path)
+    assert code != 0
+    assert "failures" not in out
+    assert "absent.sv" in err
+
+
+def test_compile_error_fails(tmp_path):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module preamp (input logic clk);\n  wire x = ;\nendmodule\n")
+    code, out, err = run("--model", broken, "--work", tmp_path / "run")
+    assert code != 0
+    assert "failures" not in out
+    assert "compilation failed" in err
