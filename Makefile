@@ -2,7 +2,7 @@ CONFIG := signoff/preamp.toml
 BENCHES := supply gain noise thd highpass psrr cmfb_loop diff_loop cmfb_sweep leakage ripple system startup
 PYTHON ?= python3
 
-.PHONY: all views layout picture typical check signoff test pending clean
+.PHONY: all views layout picture typical check signoff test pending clean logic flow
 
 all: views typical
 
@@ -41,6 +41,12 @@ typical: views
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/typical/$$bench > build/typical/$$bench.log 2>&1; \
 	  grep -E "^($$bench |row )" build/typical/$$bench.log || { cat build/typical/$$bench.log; exit 1; }; \
 	done
+
+# PHASE GENERATOR
+# The testbench in Icarus around the model, and the OpenROAD flow to a routed layout, as sign-off
+# runs them.
+logic flow:
+	signoff sim $(CONFIG) $@ --corner tt --samples 0 -j 1 --out build/$@
 
 # SIGN-OFF AND TESTS
 # The two configurations run side by side, as in CI, and each log is printed when both are done.

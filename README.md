@@ -54,11 +54,13 @@ The `system` logs of this run give 455 and 507 s of analysis for the 0.3 ms of t
 make          # builds every view and prints the typical-corner results
 make check    # what CI runs: signoff run, the open items and the project's tests
 make crossings  # short benches at ten more corners, into doc/crossings.md (outside CI)
+make logic    # the phase generator's testbench around the model, in Icarus
+make flow     # the phase generator through OpenROAD-flow-scripts to a routed layout
 ```
 
 `make` synthesises the phase generator with Yosys into `build/phasegen/`, draws the input stage with Magic into `build/inamp/`, then runs each bench once at the typical corner through `signoff sim`. `make check` runs `signoff run signoff/preamp.toml` over all corners and mismatch samples and, beside it, `signoff run signoff/inamp.toml` on the drawn input stage, prints `signoff/pending`, and runs the tests under `tests/` with pytest. `make crossings` runs the short benches at ten corners beyond the three of the sign-off and writes `doc/crossings.md`; it is not part of CI.
 
-The project needs the sign-off command `signoff` on the PATH, with ngspice 45, Yosys, Icarus Verilog, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+The project needs the sign-off command `signoff` on the PATH, with ngspice 45, Yosys, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and OpenSTA, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 ## Layout
 
@@ -66,7 +68,8 @@ The project needs the sign-off command `signoff` on the PATH, with ngspice 45, Y
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top level `preamp.sp` |
 | `rtl/` | the phase generator and its synthesis to a netlist of kit cells |
-| `bench/` | ngspice decks, one a figure group, the measurement script and the clock-edge source |
+| `flow/` | the phase generator's OpenROAD-flow-scripts configuration, constraints and timing scripts |
+| `bench/` | ngspice decks, one a figure group, the measurement script, the clock-edge source and the phase generator's testbench |
 | `signoff/` | the configuration, the locked limits and the open items |
 | `doc/` | the design review and the design notes |
 | `tests/` | the project's own tests, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
