@@ -202,8 +202,9 @@ def sta(script, environment, log):
                          capture_output=True, text=True, timeout=STA_TIMEOUT,
                          env=dict(os.environ, **environment))
     Path(log).write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"^Error", run.stdout + run.stderr, re.M):
-        raise FlowError(f"{script} failed, see {log}")
+    # A warning from OpenSTA here is a parasitic or a constraint that did not apply.
+    if run.returncode != 0 or re.search(r"^(Error|Warning)", run.stdout + run.stderr, re.M):
+        raise FlowError(f"{script} failed or warned, see {log}")
     return run.stdout
 
 
