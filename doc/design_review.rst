@@ -214,6 +214,16 @@ table, which names the run that made them.
      - A diode at ``level_p`` four times a sink, a 12/32 um source, 6 pF and a 50 nA tail
        (``gate-bias-servo-loops.md``).
      - Rows ``bias_loop_phase_margin`` and ``bias_startup`` on the drawn stage.
+   * - 30
+     - The plan asks for at least 1 ns between successive switch transitions at fast_hot. Two
+       delay cells a tap give 0.62 to 0.65 ns on transistors at fast_hot, and the routed phase
+       generator's taps time at 0.48 ns at the kit's fast Liberty corner (1.32 V, -40 C).
+     - minor
+     - None. Each phase edge takes 0.06 to 0.10 ns at fast_hot, so successive transitions stay
+       apart by five edge times and keep their order (``clocked-transient.md``); the whole
+       sequence takes 6.5 ns at the slow Liberty corner, against 50 ns.
+     - The ``logic`` bench checks the order and spacing of every step at each edge, and ``flow``
+       prints each tap's delay at the slow and fast corners of the routed layout.
 
 Parked devices and flat band
 ----------------------------
