@@ -92,3 +92,27 @@ build/crossings/%.log: views
 	signoff sim $(CROSSING_CONFIG) $(notdir $*) -j 1 --corner $(patsubst %/,%,$(dir $*)) \
 	  --samples $(if $(filter psrr,$(notdir $*)),2,0) \
 	  --out build/crossings/$* > $@ 2>&1; echo "exit $$?" >> $@
+
+# REAL-NUMBER MODEL
+# The model bench once at each corner, then the sweeps on its parameters, outside CI. The bench
+# runs again when a circuit, bench or model source changes.
+MODEL_CORNERS ?= tt slow_cold fast_hot
+MODEL_SOURCES := $(filter-out model/sweep.py,$(wildcard spice/*.sp bench/fixture.inc bench/model_*.sp model/*.py model/*.sv)) \
+  rtl/phasegen.sv
+MODEL_LOGS := $(foreach corner,$(MODEL_CORNERS),build/model/$(corner).log)
+
+.PHONY: model-runs model-thd model-switching
+model-runs: $(MODEL_LOGS)
+
+build/model/%.log: $(MODEL_SOURCES) | views
+	@mkdir -p build/model
+	signoff sim $(CONFIG) model -j 1 --corner $* --samples 0 --out build/model/$* > $@.part 2>&1; \
+	  grep -q "^trim_code = " build/model/$*/spec/model/$*/command.log || { cat $@.part; exit 1; }
+	mv $@.part $@
+	@grep "^row " $@
+
+model-thd: model-runs
+	$(PYTHON) model/sweep.py thd --runs build/model --corners "$(MODEL_CORNERS)" --csv build/model/thd_sweep.csv
+
+model-switching: model-runs
+	$(PYTHON) model/sweep.py switching --runs build/model --corners "$(MODEL_CORNERS)"

@@ -36,7 +36,7 @@ def tool(name):
 
 def compile_model(work):
     """Compile the testbench, the model and the phase generator on the kit's cell models."""
-    work = Path(work)
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     try:
         cells = write_cells(work)
@@ -55,7 +55,7 @@ def compile_model(work):
 def run_model(image, work, name, parameters, **settings):
     """Run the model with the corner's plusargs and the testbench's settings, and return the
     wave file and the log."""
-    work = Path(work)
+    work = Path(work).resolve()
     wave = work / f"{name}.txt"
     arguments = [f"+{key}={value}" for key, value in settings.items()]
     done = subprocess.run([tool("vvp"), "-n", str(image), *parameters, *arguments, f"+wave={wave}"],
