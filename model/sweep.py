@@ -79,6 +79,15 @@ def overload_mvrms(points, target):
     raise MeasureError(f"THD does not cross {target} % in the sweep")
 
 
+def thd_at(points, level):
+    """THD at an output level, interpolated in log THD against log level."""
+    for (low_level, low_thd), (high_level, high_thd) in zip(points, points[1:]):
+        if low_level <= level <= high_level:
+            fraction = math.log(level / low_level) / math.log(high_level / low_level)
+            return math.exp(math.log(low_thd) + fraction * math.log(high_thd / low_thd))
+    raise MeasureError(f"the sweep does not reach {level} mVrms")
+
+
 def thd_command(arguments):
     rows, table = [], []
     for corner in arguments.corners:
@@ -86,7 +95,7 @@ def thd_command(arguments):
         for label, level in RANGES:
             points = thd_sweep(run, label, level)
             rows += [(corner, label, f"{level_mv:.4f}", f"{thd_pct:.5f}") for level_mv, thd_pct in points]
-            at_250 = np.interp(250.0, [p[0] for p in points], [p[1] for p in points])
+            at_250 = thd_at(points, 250.0)
             table.append((corner, label, run.code, points[0][1], at_250,
                           *[overload_mvrms(points, target) for target in OVERLOAD]))
     csv_path = Path(arguments.csv)
@@ -114,13 +123,16 @@ def events(log, name):
 
 
 def period_amplitudes(time, value, start, freq=1e3, hop=1e-4):
-    """Amplitude of the tone in each one-period window from start, with its offset, every hop."""
+    """Amplitude of the tone in each one-period window from start, with its offset, every hop.
+    A linear drift is fitted as well, because the offset left by the release decays within a
+    window at fast_hot and would otherwise leak into the tone."""
     result = []
     begin = start
     while begin + 1 / freq <= time[-1]:
         inside = (time >= begin) & (time <= begin + 1 / freq)
         phase = 2 * math.pi * freq * time[inside]
-        basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase)])
+        drift = time[inside] - (begin + 0.5 / freq)
+        basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase), drift])
         weights = np.linalg.lstsq(basis, value[inside], rcond=None)[0]
         result.append((begin + 1 / freq, math.hypot(weights[0], weights[1]), weights[2]))
         begin += hop

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import extract  # noqa: E402
 import icarus  # noqa: E402
 import spicedeck  # noqa: E402
+import sweep  # noqa: E402
 from extract import MeasureError  # noqa: E402
 
 
@@ -313,3 +314,49 @@ def test_model_steps_by_the_path_offsets(model_image):
                                record_from=icarus.SETTLED, sample_ns=50)
     # a 2 mV square wave at the clock has 4/pi mV at its fundamental
     assert icarus.ripple_mv(wave, 20) == pytest.approx(4 / math.pi, rel=0.01)
+
+
+# SWEEPS
+
+def test_overload_level_between_two_points():
+    points = [(100.0, 0.1), (200.0, 0.5), (300.0, 2.0), (400.0, 5.0)]
+    assert sweep.overload_mvrms(points, 1.0) == pytest.approx(200 * math.sqrt(1.5))
+    assert sweep.overload_mvrms(points, 3.0) == pytest.approx(300 * (4 / 3) ** (math.log(1.5) / math.log(2.5)))
+
+
+def test_overload_never_reached_fails():
+    with pytest.raises(MeasureError):
+        sweep.overload_mvrms([(100.0, 0.1), (200.0, 0.5)], 1.0)
+
+
+def test_thd_at_a_level():
+    points = [(100.0, 0.1), (400.0, 1.6)]
+    assert sweep.thd_at(points, 200.0) == pytest.approx(0.4)
+    with pytest.raises(MeasureError):
+        sweep.thd_at(points, 500.0)
+
+
+def test_period_amplitudes_of_a_known_tone():
+    time = np.arange(0, 3e-3, 1e-6)
+    value = 0.2 * np.sin(2 * np.pi * 1e3 * time + 0.3) - 0.05 + 4.0 * (time - 1.5e-3)
+    windows = sweep.period_amplitudes(time, value, 1e-3, hop=5e-4)
+    assert [round(end * 1e3, 6) for end, _, _ in windows] == [2.0, 2.5]
+    for (end, amplitude, offset) in windows:
+        assert amplitude == pytest.approx(0.2, rel=1e-3)
+        assert offset == pytest.approx(-0.05 + 4.0 * (end - 0.5e-3 - 1.5e-3), abs=1e-4)
+
+
+def test_recovery_after_the_last_window_outside():
+    inside, outside = 0.1, 0.1 * 10 ** (0.2 / 20)
+    windows = [(1.0e-3, outside, 0), (1.1e-3, inside, 0), (1.2e-3, outside, 0), (1.3e-3, inside, 0),
+               (1.4e-3, inside, 0)]
+    assert sweep.recovery_ms(windows, 0.1, 0.2e-3) == pytest.approx(1.1)
+    assert sweep.recovery_ms(windows[:3], 0.1, 0.2e-3) is None
+    low = [(1.0e-3, 0.1 / 10 ** (0.2 / 20), 0), (1.1e-3, inside, 0)]
+    assert sweep.recovery_ms(low, 0.1, 0.0) == pytest.approx(1.1)
+
+
+def test_testbench_events():
+    log = "settle 1 at 1.0e-08\nrange 0 at 2.2e-03\nsettle 0 at 1.25e-04\nsettled 0 at 3\n"
+    assert sweep.events(log, "settle") == [("1", 1.0e-08), ("0", 1.25e-04)]
+    assert sweep.events(log, "range") == [("0", 2.2e-03)]
