@@ -54,9 +54,11 @@ The `system` logs of this run give 455 and 507 s of analysis for the 0.3 ms of t
 make          # builds every view and prints the typical-corner results
 make check    # what CI runs: signoff run, the open items and the project's tests
 make crossings  # short benches at ten more corners, into doc/crossings.md (outside CI)
+make model-thd  # THD against level of the real-number model at three corners (outside CI)
+make model-switching  # range switching of the model with a tone running (outside CI)
 ```
 
-`make` synthesises the phase generator with Yosys into `build/phasegen/`, draws the input stage with Magic into `build/inamp/`, then runs each bench once at the typical corner through `signoff sim`. `make check` runs `signoff run signoff/preamp.toml` over all corners and mismatch samples and, beside it, `signoff run signoff/inamp.toml` on the drawn input stage, prints `signoff/pending`, and runs the tests under `tests/` with pytest. `make crossings` runs the short benches at ten corners beyond the three of the sign-off and writes `doc/crossings.md`; it is not part of CI.
+`make` synthesises the phase generator with Yosys into `build/phasegen/`, draws the input stage with Magic into `build/inamp/`, then runs each bench once at the typical corner through `signoff sim`. `make check` runs `signoff run signoff/preamp.toml` over all corners and mismatch samples and, beside it, `signoff run signoff/inamp.toml` on the drawn input stage, prints `signoff/pending`, and runs the tests under `tests/` with pytest. `make crossings` runs the short benches at ten corners beyond the three of the sign-off and writes `doc/crossings.md`; it is not part of CI. The two model targets first run the `model` bench at tt, slow_cold and fast_hot (`MODEL_CORNERS`), then sweep the real-number model on each corner's parameters (`doc/model.md`).
 
 The project needs the sign-off command `signoff` on the PATH, with ngspice 45, Yosys, Icarus Verilog, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
@@ -66,6 +68,7 @@ The project needs the sign-off command `signoff` on the PATH, with ngspice 45, Y
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top level `preamp.sp` |
 | `rtl/` | the phase generator and its synthesis to a netlist of kit cells |
+| `model/` | the real-number model, its characterisation from the block runs and its sweeps |
 | `bench/` | ngspice decks, one a figure group, the measurement script and the clock-edge source |
 | `signoff/` | the configuration, the locked limits and the open items |
 | `doc/` | the design review and the design notes |
