@@ -102,15 +102,14 @@ module preamp (
   real        cf;
 
   assign code = {trim2, trim1, trim0};
-  always @* cf = range_hi === 1'b1 ? cf_high[code] : cf_low[code];
 
   // Closed-loop share T/(1+T); the loop gain scales with the feedback factor, so with C_F.
-  function automatic real loop_share(input real feedback);
+  function automatic real loop_share(input real cap);
     real t_re, t_im;
     if (loop_cf <= 0.0)
       return 1.0;
-    t_re = loop_re * feedback / loop_cf;
-    t_im = loop_im * feedback / loop_cf;
+    t_re = loop_re * cap / loop_cf;
+    t_im = loop_im * cap / loop_cf;
     return $sqrt((t_re * t_re + t_im * t_im) / ((1.0 + t_re) * (1.0 + t_re) + t_im * t_im));
   endfunction
 
@@ -192,6 +191,7 @@ module preamp (
       feedback = 0.0;
       swing = 0.0;
     end else begin
+      cf = range_hi ? cf_high[code] : cf_low[code];
       mic_node = mic_node * $exp(-DT / (rb * c_mic)) + cm / c_mic * (source - source_last);
       charge = cc * mic_node;
       feedback = feedback * $exp(-DT / (rf * cf)) + (charge - charge_last) / cf;
