@@ -104,7 +104,8 @@ def thd_command(arguments):
         writer = csv.writer(handle)
         writer.writerow(["corner", "range", "output_mvrms", "thd_pct"])
         writer.writerows(rows)
-    print("| Corner | Range | Trim code | THD at 10 mVrms (%) | THD at 250 mVrms (%) | 1 % THD (mVrms) | 3 % THD (mVrms) |")
+    print("| Corner | Range | Trim code | THD at 10 mVrms (%) | THD at 250 mVrms (%) "
+          "| 1 % THD (mVrms) | 3 % THD (mVrms) |")
     print("|---|---|---|---|---|---|---|")
     for corner, label, code, first, at_250, one, three in table:
         print(f"| {corner} | {label} | {code} | {first:.4f} | {at_250:.3f} | {one:.0f} | {three:.0f} |")
@@ -198,8 +199,9 @@ def switching_case(run, start_label, output_level, phase_index):
 
 
 def switching_command(arguments):
-    print("| Corner | Direction | Output before (mVrms, high range) | Release phase (deg) | Settle rises after (us) "
-          "| Settle window (us) | Step at settle (mV) | Offset after release (mV) | Back within 0.1 dB after (ms) |")
+    print("| Corner | Direction | Output before (mVrms, high range) | Release phase (deg) "
+          "| Settle rises after (us) | Settle window (us) | Step at settle (mV) "
+          "| Offset after release (mV) | Back within 0.1 dB after (ms) |")
     print("|---|---|---|---|---|---|---|---|---|")
     for corner in arguments.corners:
         run = Run(arguments.runs, corner, "switching")
@@ -208,7 +210,10 @@ def switching_command(arguments):
                 for phase_index in range(SWITCH_PHASES):
                     case = switching_case(run, start_label, level, phase_index)
                     recovery = case["recovery_ms"]
-                    recovery = f"{recovery:.2f}" if recovery is not None else f"not within {SWITCH_AFTER * 1e3:.0f}"
+                    if recovery is None:
+                        recovery = f"not within {SWITCH_AFTER * 1e3:.0f}"
+                    else:
+                        recovery = f"{recovery:.2f}"
                     print(f"| {corner} | {case['direction']} | {level * 1e3:.0f} | {case['phase']:.0f} "
                           f"| {case['delay_us']:.1f} | {case['window_us']:.1f} | {case['step_mv']:.1f} "
                           f"| {case['offset_mv']:.1f} | {recovery} |", flush=True)

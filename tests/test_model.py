@@ -321,7 +321,8 @@ def test_model_steps_by_the_path_offsets(model_image):
 def test_overload_level_between_two_points():
     points = [(100.0, 0.1), (200.0, 0.5), (300.0, 2.0), (400.0, 5.0)]
     assert sweep.overload_mvrms(points, 1.0) == pytest.approx(200 * math.sqrt(1.5))
-    assert sweep.overload_mvrms(points, 3.0) == pytest.approx(300 * (4 / 3) ** (math.log(1.5) / math.log(2.5)))
+    fraction = math.log(1.5) / math.log(2.5)                # from 2 % to 3 % of the 2 % to 5 % step
+    assert sweep.overload_mvrms(points, 3.0) == pytest.approx(300 * (4 / 3) ** fraction)
 
 
 def test_overload_never_reached_fails():

@@ -210,13 +210,19 @@ copy of commit 12cf784:
 | Gain, high and low range, transistors (dB) | 9.581, 0.141 | 9.848, 1.286 |
 | `gain_delta_db`, row `model_gain` at most 0.3 | 0.048 | 0.332, missed |
 
-The fault moves the model's low-range gain by 0.80 dB. The transistors' high range moves as
-well, by 0.27 dB, although it never uses the sub-array. A hand analysis accounts for most of it:
-the microphone drives inp alone and the CMFB holds the two outputs symmetric, so the
-differential gain depends on how the input node capacitances of the two halves compare, and the
-smaller capacitor leaves inp with about 0.25 pF less (0.23 dB by that analysis). The model takes the mean C_F of the two halves and assumes them alike, so it misses that
-term, and the fault also fails `model_gain`. The configuration names `model_gain_low`. The
-sign-off's own fault check, which reruns the row at all three corners, was not run here.
+The fault moves the model's low-range gain by 0.80 dB. The sign-off's own fault check
+(`signoff run signoff/preamp.toml --only faults` at commit 503b979) ran the row on its patched
+copy at the three corners and failed it at each: 0.954 dB at tt, 1.064 dB at slow_cold and
+0.920 dB at fast_hot. We stopped that run in its clean half, which reruns every row of the
+configuration, so the check's verdict was not reached.
+
+The transistors' high range moves as well, by 0.27 dB, although it never uses the sub-array. A
+hand analysis accounts for most of it: the microphone drives inp alone and the CMFB holds the
+two outputs symmetric, so the differential gain depends on how the input node capacitances of
+the two halves compare, and the smaller capacitor leaves inp with about 0.25 pF less (0.23 dB by
+that analysis). The model takes the mean C_F of the two halves and assumes them alike, so it
+misses that term, and the fault also fails `model_gain`. The configuration names
+`model_gain_low`.
 
 ## Limits
 
