@@ -82,7 +82,8 @@ tt, 218 s at slow_cold and 189 s at fast_hot (`elapsed_s`).
 ## Results
 
 From `signoff sim signoff/preamp.toml model --corner CORNER --samples 0` (`make model-runs`),
-with the model and bench files of commit 93416b7. The model's figures are the model's own, in Icarus. The transistor gains
+with the model and bench files of commit 93416b7. The tt run repeated at commit 4c83903 gave the
+same figures to the printed digits. The model's figures are the model's own, in Icarus. The transistor gains
 are the whole circuit with its input stage extracted, at the model's trim code, path L held.
 
 | Figure | tt | slow_cold | fast_hot |
