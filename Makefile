@@ -109,7 +109,7 @@ THD_SWEEP ?= build/model/thd_sweep.csv
 
 .PHONY: datasheet
 datasheet:
-	$(KLAYOUT_PYTHON) doc/datasheet.py --run $(RUN) --stage-run $(STAGE_RUN) --kind "$(RUN_KIND)" --thd $(THD_SWEEP)
+	$(KLAYOUT_PYTHON) doc/datasheet.py --run $(RUN) --stage-run $(STAGE_RUN) --readme README.md --kind "$(RUN_KIND)" --thd $(THD_SWEEP)
 
 # REAL-NUMBER MODEL
 # The model bench once at each corner, then the sweeps on its parameters, outside CI. The bench

@@ -810,6 +810,16 @@ def row_table(config, grouped):
     return lines
 
 
+def readme_block(run_text, verdict, config, grouped, locked):
+    """The locked rows alone, for the README, from the same run and in the same form."""
+    lines = [f"The figures below come from {run_text}, whose verdict was SIGNOFF {verdict}, and are"
+             " written by `make datasheet` with the datasheet's own table, which also holds the project's"
+             " own rows and the drawn input stage's configuration.", ""]
+    shown = Config(config.corners, [spec for spec in config.specs if spec.name in locked],
+                   config.benches, config.drawn)
+    return "\n".join(lines + row_table(shown, grouped))
+
+
 def curves_block(run_text, grouped, pairs, thd_text, config):
     specs = {spec.name: spec for spec in config.specs}
     worst = max(grouped["highpass_high"] + grouped["highpass_low"], key=lambda entry: entry.value)
@@ -957,8 +967,16 @@ def build(args):
             elif target.exists():
                 target.unlink()
                 print(f"removed {target}, whose input is missing")
+    readme_text = None
+    if args.readme:
+        locked = {spec.name for spec in load_config(Path(args.locked)).specs}
+        readme_text = replace_block(read_text(Path(args.readme)), "results",
+                                    readme_block(run_text, verdict, config, grouped, locked))
     doc.write_text(text, encoding="utf-8")
     written.append(doc)
+    if readme_text is not None:
+        Path(args.readme).write_text(readme_text, encoding="utf-8")
+        written.append(Path(args.readme))
     return written, sweep is None
 
 
@@ -971,6 +989,9 @@ def main(argv=None):
     parser.add_argument("--stage-config", default="signoff/inamp.toml")
     parser.add_argument("--thd", default="build/model/thd_sweep.csv", help="THD sweep of the model")
     parser.add_argument("--doc", default="doc/datasheet.md")
+    parser.add_argument("--readme", help="README whose results block gets the locked rows")
+    parser.add_argument("--locked", default="signoff/preamp.limits.toml",
+                        help="the locked limits, whose rows the README shows")
     parser.add_argument("--kind", default="sign-off run", help="how the run is named in the datasheet")
     parser.add_argument("--commit", help="commit of the run, where its folder lies in no clone")
     parser.add_argument("--date", help="date of the run, by default that of its report.json")

@@ -224,6 +224,17 @@ table, which names the run that made them.
        sequence takes 6.5 ns at the slow Liberty corner, against 50 ns.
      - The ``logic`` bench checks the order and spacing of every step at each edge, and ``flow``
        prints each tap's delay at the slow and fast corners of the routed layout.
+   * - 31
+     - A range change made with a loud tone present releases settle at an arbitrary point of the
+       tone. The microphone node and C_F restart from that instant, so the output keeps an
+       offset of the new gain times the source voltage at the release, up to 0.3 V at 250 mVrms,
+       which decays with R_F C_F (5 s at tt, 160 s at slow_cold). Offset and tone together reach
+       into the compression, and the tone stays more than 0.1 dB low for the whole 20 ms record.
+     - serious
+     - None in this design. The range pin changes the gain without a transient only in quiet
+       passages. The offset is the held charge itself, so a fix needs a release timed to the
+       signal or a faster recovery of R_F after settle.
+     - ``make model-switching`` (``doc/model.md``, section Range switching), outside CI.
 
 Parked devices and flat band
 ----------------------------

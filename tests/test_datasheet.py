@@ -305,6 +305,21 @@ def test_datasheet_fails_on_a_missing_curve(workspace):
     assert not (doc / "datasheet_gain.png").exists()
 
 
+def test_readme_gets_the_locked_rows_alone(workspace, tmp_path):
+    _, doc, args = workspace
+    readme = tmp_path / "README.md"
+    readme.write_text("# Project\n\n<!-- BEGIN results: written by `make datasheet` (doc/datasheet.py),"
+                      " do not edit -->\nPREVIOUS TABLE\n<!-- END results -->\n\nAfter.\n")
+    code, _, err = run_main(*args, "--readme", readme)
+    assert code == 0, err
+    text = readme.read_text()
+    assert "PREVIOUS TABLE" not in text and text.endswith("After.\n")
+    assert "| 9.1 to 10.1 | 9.54 | 9.58 to 9.6 | 9.64 | dB | 4 | extracted core |" in text
+    assert "`model_gain`" in text
+    assert "`output_offset`" not in text and "`model_gain_low`" not in text
+    assert text.count("commit 0123abc on 2026-01-02") == 1
+
+
 def test_datasheet_fails_on_a_stage_report_of_another_block(workspace, tmp_path):
     _, doc, args = workspace
     stage = make_stage_run(tmp_path / "other")

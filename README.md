@@ -13,40 +13,39 @@ A switched-bias preamplifier for a MEMS microphone on IHP SG13G2, for an always-
 
 ## Results
 
-Every figure below comes from the whole sign-off of `.ci/run` on a clean clone of commit a72b4cf (2026-12-24, 8 cores, both configurations side by side; CI wall time 2156 s, verdicts SIGNOFF OPEN for `preamp`, all open items in `signoff/pending`, and SIGNOFF PASS for `inamp`). The run of commit a2b9288, with the same design and settings, gave the same preamplifier figures in 2303 s. Every preamplifier bench that holds the input stage simulates it extracted from its layout (Magic, capacitance only), with the CMFB amplifier, coupling capacitors, pseudo-resistors and C_F array from their schematics and the phase generator as its netlist of kit cells; signoff calls such rows "met on the schematic" because of those blocks. The rows marked "schematic" in the Core column run a block alone with no input stage. Mismatch rows give the range over signoff's 20 fixed-seed samples (2 for `startup_mismatch`).
+<!-- BEGIN results: written by `make datasheet` (doc/datasheet.py), do not edit -->
+The figures below come from the clean-clone CI run of commit a72b4cf on 2026-12-24 (`signoff run signoff/preamp.toml`), whose verdict was SIGNOFF OPEN, and are written by `make datasheet` with the datasheet's own table, which also holds the project's own rows and the drawn input stage's configuration.
 
-| Row | Limit | Core | tt | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| Supply current at 1.2 V, 27 C, clock running | at most 20 uA | extracted | 14.15 uA | 14.16 uA | 14.36 uA |
-| Gain at 1 kHz, high range, after trim, both paths | 9.1 to 10.1 dB | extracted | 9.581 to 9.584 dB | 9.638 to 9.641 dB | 9.544 to 9.547 dB |
-| Gain at 1 kHz, low range, same code | -0.5 to 0.5 dB | extracted | 0.141 to 0.143 dB | 0.187 to 0.189 dB | 0.173 to 0.175 dB |
-| Input-referred noise, A-weighted, high range | at most 20 uVrms | extracted | 13.11 uVrms | 11.60 uVrms | 15.39 uVrms |
-| THD at 250 mVrms, 1 kHz, high range | at most 1 % | extracted | 0.43 % | 0.75 % | 0.37 % |
-| High-pass corner, high range, worst of -40, 27, 85 C | at most 10 Hz | extracted | 1.55 Hz | 0.59 Hz | 3.93 Hz |
-| High-pass corner, low range, worst of -40, 27, 85 C | at most 10 Hz | extracted | 0.54 Hz | 0.20 Hz | 1.44 Hz |
-| Supply rejection at 1 kHz, 20 samples | at least 50 dB | extracted | 53.5 to 64.0 dB | 50.7 to 69.7 dB | 52.9 to 66.7 dB |
-| CMFB loop phase margin, both ranges | at least 55 deg | extracted | 83.5 deg | 77.6 deg | 85.4 deg |
-| Differential loop phase margin, both ranges | at least 55 deg | extracted | 89.3 deg | 88.7 deg | 89.8 deg |
-| Whole circuit, worst 1 kHz gain error of both ranges, clock running | at most 0.5 dB | extracted | 0.141 dB | 0.187 dB | 0.172 dB |
-| Start-up to a settled output | at most 1000 us | extracted | 129.6 us | 89.0 us | 131.8 us |
-| Start-up over 2 mismatch samples (project row) | at most 1000 us | extracted | 136.5 to 146.1 us | | |
-| Settle release from a reset at 20 us (project row) | 140 to 160 us | extracted | 146.4 us | 146.4 us | 146.4 us |
-| 20 kHz tone gain after the release, code 4 (project row) | 8.1 to 11.1 dB | extracted | 9.28 dB | 8.69 dB | 9.83 dB |
-| Output offset, 20 samples (project row) | at most 30 mV | extracted | 0.08 to 5.30 mV | 0.12 to 5.84 mV | 0.53 to 5.30 mV |
-| Tail margin above saturation, 20 samples (project row) | at least 50 mV | extracted | 70.3 to 79.5 mV | 52.8 to 64.2 mV | 83.6 to 90.5 mV |
-| Gate-level servo phase margin, both servos (project row) | at least 55 deg | extracted | 73.0 deg | 77.3 deg | 60.5 deg |
-| Gate bias settling from the ramps (project row) | at most 250 us | extracted | 220.4 us | 199.1 us | 236.1 us |
-| Loop phase margin with settle held (project row) | at least 55 deg | extracted | 79.6 deg | 81.3 deg | 76.5 deg |
-| CMFB sensed error at +/-0.25 V per side (project row) | at most 10 mV | schematic | 6.27 mV | 6.80 mV | 6.01 mV |
-| Gate node offset from leakage, -40 and 85 C (project row) | at most 20 mV | schematic | 3.65 mV | 4.53 mV | 4.12 mV |
-| Input node shift of R_F alone at full scale, 85 C (project row) | at most 10 mV | schematic | 3.28 mV | 4.78 mV | 2.69 mV |
-| Parked gate-to-bulk margin into accumulation (project row, open) | at least 0 mV | extracted | -686 mV | -903 mV | -463 mV |
+| Row | Limit | Min | Typ | Max | Unit | Values | Netlist |
+|---|---|---|---|---|---|---|---|
+| `supply_current`: Supply current with the clock running, at 1.2 V and 27 C (transistors) | at most 20 | 14.15 | 14.15 | 14.36 | uA | 3 | extracted core |
+| `gain_high`: Gain at 1 kHz, high range (extracted core) | 9.1 to 10.1 | 9.544 | 9.581 to 9.584 | 9.641 | dB | 6 | extracted core |
+| `gain_low`: Gain at 1 kHz, low range (extracted core) | -0.5 to 0.5 | 0.1409 | 0.1409 to 0.1433 | 0.1888 | dB | 6 | extracted core |
+| `noise`: Input-referred noise, A-weighted, 20 Hz to 20 kHz, high range (estimate from .noise with one path held on) | at most 20 | 11.6 | 13.11 | 15.39 | uVrms | 3 | extracted core |
+| `thd`: THD at 250 mVrms differential output and 1 kHz, high range (transistor transient) | at most 1 | 0.3668 | 0.4305 | 0.7488 | % | 3 | extracted core |
+| `highpass_high`: High-pass corner, high range, at both ends of the temperature range (transistors) | at most 10 | 0.0008647 | 0.03419 | 3.93 | Hz | 9 | extracted core |
+| `highpass_low`: High-pass corner, low range, at both ends of the temperature range (transistors) | at most 10 | 0.0002925 | 0.01161 | 1.442 | Hz | 9 | extracted core |
+| `psrr`: Supply rejection at 1 kHz, referred to the microphone input, over mismatch (transistors) | at least 50 | 50.73 | 53.53 to 63.97 | 69.69 | dB | 60 | extracted core |
+| `cmfb_phase_margin`: Phase margin of the common-mode feedback loop, both ranges (transistors) | at least 55 | 77.61 | 83.51 to 89.35 | 91.36 | deg | 6 | extracted core |
+| `ripple`: Differential output ripple at the clock frequency from swapping paths, peak, over mismatch, before any trim | at most 2 (stretch) | 0.4219 | 0.4219 to 8.99 | 8.99 | mV | 20 | extracted core |
+| `noise_typical`: Input-referred noise as above, at the typical corner | at most 12 (stretch) | 13.11 | 13.11 | 13.11 | uVrms | 1 | extracted core |
+| `function_typical`: Whole circuit with the clock running, both ranges: worst error of the 1 kHz gain | at most 0.5 | 0.1407 | 0.1407 | 0.1407 | dB | 1 | extracted core |
+| `function`: Whole circuit with the clock running, both ranges: worst error of the 1 kHz gain | at most 0.5 | 0.1407 | 0.1407 | 0.1871 | dB | 3 | extracted core |
+| `loop_phase_margin`: Phase margin of the differential capacitive feedback loop, both ranges (transistors) | at least 55 | 88.69 | 89.31 to 90.57 | 91.24 | deg | 6 | extracted core |
+| `startup`: From the supply and microphone bias ramps to the output held within 10 mV differential and 20 mV common mode | at most 1000 | 89.01 | 129.6 | 131.8 | us | 3 | extracted core |
+| `model_gain`: Real-number model against the transistors, gain at 1 kHz, both ranges | at most 0.3 |  | not in this run |  | dB | 0 | model and extracted core |
+| `logic_bench`: Failed checks of the phase generator's bench, reset test included | at most 0 |  | not in this run |  |  | 0 | RTL in Icarus |
+| `logic_route`: Routing and design-rule violations of the phase generator | at most 0 |  | not in this run |  |  | 0 | routed layout (OpenROAD) |
+| `logic_slack`: Worst setup and hold slack of the phase generator | at least 0 |  | not in this run |  | ns | 0 | routed layout (OpenROAD) |
+<!-- END results -->
 
-The drawn input stage's own configuration gives `gain_extracted`, the worst gain error of both ranges and both paths after the trim search, of 0.143, 0.189 and 0.175 dB at tt, slow_cold and fast_hot in the same CI run (limit 0.5 dB), with no DRC violation in the kit's KLayout deck and an LVS match. Its area is 109,180 um2 (`doc/inamp.png`). Both planted faults were caught: the C_F sub-array bypass by `gain_high`, the input wells tied to a drain by LVS.
+"Extracted core" marks a bench that holds the whole preamplifier with the input stage extracted from its layout (Magic, capacitance only), the CMFB amplifier, coupling capacitors, pseudo-resistors and C_F array from their schematics and the phase generator as its netlist of kit cells; signoff calls such rows "met on the schematic" because of those blocks. The real-number model's agreement row compares the model, whose parameters come from block runs at the same corner, with the whole circuit's AC gain. `logic_bench` runs the RTL inside the model in Icarus, and `logic_route` and `logic_slack` judge the phase generator routed by OpenROAD-flow-scripts. [The datasheet](doc/datasheet.md) holds every row of the same run, the project's own rows and the drawn input stage's configuration among them, with its curves.
 
-The noise figure is an estimate from `.noise` with path L held on. PSP does not model the flicker-noise reset that the switching relies on, so the figure takes no credit for it. The two stretch rows are not met: `noise_typical` reads 13.11 uVrms at tt against 12, and the output ripple at tt reads 0.42 to 8.99 mV peak over 20 samples against 2 mV. The rows of the real-number model and the logic, and the accumulation row, stand in `signoff/pending`, as do three findings of the crossings (`doc/crossings.md`, made by `make crossings` outside CI): THD above 1 % at 1.08 V and 85 C, the outputs near vdd in one mismatch sample at the cold crossings, and no operating point at sf with 1.32 V and 85 C (`doc/notes/crossing-misses.md`).
+The noise figure is an estimate from `.noise` with path L held on. PSP does not model the flicker-noise reset that the switching relies on, so the figure takes no credit for it.
 
-The `system` logs of this run give 455 and 507 s of analysis for the 0.3 ms of the high and low range at tt, and 602 and 600 s at slow_cold, on a machine running up to ten simulations at once: 25 to 34 CPU minutes per simulated millisecond of the whole circuit with the clock running. signoff starts the benches in the order of the locked rows, so `system` starts 9 to 13 minutes into the run and sets its end; the CI run misses its 30-minute aim and stays within 45 minutes.
+The open items stand in `signoff/pending`: the `accumulation` row, whose parked devices stay short of flat band because no rail lies beyond the supply, and three findings of the crossings (`doc/crossings.md`, made by `make crossings` outside CI), THD above 1 % at 1.08 V and 85 C, the outputs near vdd in one mismatch sample at the cold crossings, and no operating point at sf with 1.32 V and 85 C (`doc/notes/crossing-misses.md`). The two stretch rows, `ripple` and `noise_typical`, are printed and missed.
+
+The real-number model (`doc/model.md`) takes C_F, C_C, R_F, R_B, the loop gain, the noise density, the path offsets and a compression curve from block and held-clock runs at each corner. Its THD sweep puts the 1 % THD point of both ranges at 253 to 293 mVrms of output over the three corners, and its range-switching runs show that a switch made with a loud tone present leaves an output offset of up to 0.3 V, which decays with R_F C_F (seconds at tt). The phase generator routes through the kit's stock OpenROAD flow, and its delay line's taps time at 0.48 ns at the fast Liberty corner and 1.29 ns at the slow one (`flow` bench, figures without rows).
 
 ## Use
 
@@ -58,6 +57,7 @@ make logic    # the phase generator's testbench around the model, in Icarus
 make flow     # the phase generator through OpenROAD-flow-scripts to a routed layout
 make model-thd  # THD against level of the real-number model at three corners (outside CI)
 make model-switching  # range switching of the model with a tone running (outside CI)
+make datasheet RUN=build/signoff/preamp  # the datasheet's table and curves, and the table above, from a run
 ```
 
 `make` synthesises the phase generator with Yosys into `build/phasegen/`, draws the input stage with Magic into `build/inamp/`, then runs each bench once at the typical corner through `signoff sim`. `make check` runs `signoff run signoff/preamp.toml` over all corners and mismatch samples and, beside it, `signoff run signoff/inamp.toml` on the drawn input stage, prints `signoff/pending`, and runs the tests under `tests/` with pytest. `make crossings` runs the short benches at ten corners beyond the three of the sign-off and writes `doc/crossings.md`; it is not part of CI. The two model targets first run the `model` bench at tt, slow_cold and fast_hot (`MODEL_CORNERS`), then sweep the real-number model on each corner's parameters (`doc/model.md`).
@@ -74,5 +74,5 @@ The project needs the sign-off command `signoff` on the PATH, with ngspice 45, Y
 | `model/` | the real-number model, its characterisation from the block runs and its sweeps |
 | `bench/` | ngspice decks, one a figure group, the measurement script, the clock-edge source and the phase generator's testbench |
 | `signoff/` | the configuration, the locked limits and the open items |
-| `doc/` | the design review and the design notes |
+| `doc/` | the datasheet, the design review, the model's results and the design notes |
 | `tests/` | the project's own tests, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |

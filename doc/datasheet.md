@@ -111,6 +111,8 @@ signoff's verdict on that run was SIGNOFF OPEN. It reported these rows as not pa
 | `tail_margin`: Worst drain-source voltage of the input stage's tails above PSP's saturation voltage, from the held-clock operating point of the psrr deck, over the mismatch samples | at least 50 | 52.82 | 70.33 to 79.5 | 90.46 | mV | 60 | extracted core |
 | `bias_loop_phase_margin`: Phase margin of both gate-level servos of the input stage (transistors) | at least 55 | 60.53 | 73.03 to 81.53 | 82.95 | deg | 6 | extracted core |
 | `bias_startup`: Gate bias from the supply and microphone bias ramps, clock held: both tail nodes within 5 mV of their level at 300 us | at most 250 | 199.1 | 220.4 | 236.1 | us | 3 | extracted core |
+| `model_gain_high`: Gain at 1 kHz of the real-number model, high range, at the trim code that the model picks from its own gains (model parameters from the block runs) | 9.1 to 10.1 |  | not in this run |  | dB | 0 | model |
+| `model_gain_low`: Gain at 1 kHz of the real-number model, low range, at the same trim code (model parameters from the block runs) | -0.5 to 0.5 |  | not in this run |  | dB | 0 | model |
 
 The input stage has a sign-off configuration of its own (`signoff run signoff/inamp.toml`), run beside the one above in the same CI run, which simulates its extracted layout inside the whole circuit. Its verdict was SIGNOFF PASS.
 
