@@ -188,8 +188,9 @@ table, which names the run that made them.
      - A whole CI run takes 55 to 60 minutes; a clocked millisecond costs about 43 CPU minutes.
      - serious
      - Two delay cells a tap, a settle window of 16 periods, the clocked benches first, shorter
-       records, fewer operating points per deck (``clocked-transient.md``), and the input
-       stage's configuration signed off beside the preamplifier's instead of after it.
+       records, fewer operating points per deck (``clocked-transient.md``), the input
+       stage's configuration signed off beside the preamplifier's instead of after it, and the
+       two ranges of ``system`` and the whole-circuit decks of ``model`` run side by side.
      - CI wall time printed by ``.ci/run``; CPU time per simulated millisecond in the README.
    * - 27
      - The corners cover three combinations of process, supply and temperature. An

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import concurrent.futures
 import math
 import os
 import sys
@@ -113,7 +114,8 @@ def held_parameters(work, header, netlist, values):
 
 
 def transfer_parameters(work, header, netlist, linear_gain):
-    """Compression from the transfer of the high range, driven to TRANSFER_PEAK of linear output."""
+    """Compression from the transfer of the high range, driven to TRANSFER_PEAK of linear output
+    by the given gain."""
     amplitude = TRANSFER_PEAK / linear_gain
     spicedeck.run(BENCH / "model_thd.sp", work, "model_thd", header, netlist,
                   [f".param sig_amp={amplitude:.6g}"])
@@ -128,16 +130,18 @@ def transfer_parameters(work, header, netlist, linear_gain):
     return entries
 
 
-def high_range_gains(values):
-    """The model's gain of the high range at each trim code, from its own equations."""
+def high_range_gains(values, with_loop=True):
+    """The model's gain of the high range at each trim code, from its own equations; without the
+    loop's share where the held run has not given it yet."""
     cs = extract.series_capacitance(values["cm"], values["cc"], values["cp_mic"])
-    loop = complex(values["loop_re"], values["loop_im"])
+    loop = complex(values["loop_re"], values["loop_im"]) if with_loop else 0j
+    loop_cf = values["loop_cf"] if with_loop else 0.0
     c_mic = values["cm"] + values["cc"] + values["cp_mic"]
     gains = {}
     for code in range(8):
         cf = values[f"cf_high_{code}"]
         poles = [values["rb"] * c_mic, values["rf"] * cf]
-        gains[code] = extract.model_gain_db(cs, cf, loop, values["loop_cf"], poles)
+        gains[code] = extract.model_gain_db(cs, cf, loop, loop_cf, poles)
     return gains
 
 
@@ -179,34 +183,38 @@ def main():
         entries = block_parameters(work, header, netlist)
         values = {name: value for name, value, _ in entries}
 
-        # WHOLE CIRCUIT, CLOCK HELD
-        entries += held_parameters(work, header, netlist, values)
-        values = {name: value for name, value, _ in entries}
+        # WHOLE CIRCUIT, CLOCK HELD, AND TRANSFER
+        # The two whole-circuit decks run side by side. The transfer's drive comes from the
+        # capacitor ratio alone, because the loop gain is not known until the held run ends.
+        linear_gain = 10 ** (high_range_gains(values, with_loop=False)[LOOP_CODE] / 20)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            transfer = pool.submit(transfer_parameters, work, header, netlist, linear_gain)
+            entries += held_parameters(work, header, netlist, values)
+            values = {name: value for name, value, _ in entries}
 
-        # TRANSFER
-        linear_gain = 10 ** (high_range_gains(values)[LOOP_CODE] / 20)
-        entries += transfer_parameters(work, header, netlist, linear_gain)
+            # TRIM
+            code = extract.pick_trim(high_range_gains(values), TARGET_HIGH)
 
-        # PARAMETERS
-        parameters = work / "model_params.txt"
-        extract.write_parameters(parameters, [
-            f"Parameters of model/preamp.sv at {env['corner']} ({vdd} V, {env['temp']} C), "
-            "written by model/characterise.py from the corner's sign-off header and netlist.",
-        ], entries + [("vdd", vdd, "supply of the corner, for the testbench: SIGNOFF_VDD"),
-                      ("vmic", vmic, "microphone bias of the corner, for the testbench: SIGNOFF_VMIC"),
-                      ("corner", 1, "marks a corner's parameter file")])
-        plusargs = extract.read_parameters(parameters)
+            # TRANSISTORS
+            # The whole circuit's gain at the picked code runs beside the rest of the transfer
+            # and the model.
+            gain_run = pool.submit(spicedeck.run, BENCH / "model_gain.sp", work, "model_gain", header,
+                                   netlist, [f".param code={code}"])
+            entries += transfer.result()
 
-        # TRIM
-        code = extract.pick_trim(high_range_gains(values), TARGET_HIGH)
+            # PARAMETERS
+            parameters = work / "model_params.txt"
+            extract.write_parameters(parameters, [
+                f"Parameters of model/preamp.sv at {env['corner']} ({vdd} V, {env['temp']} C), "
+                "written by model/characterise.py from the corner's sign-off header and netlist.",
+            ], entries + [("vdd", vdd, "supply of the corner, for the testbench: SIGNOFF_VDD"),
+                          ("vmic", vmic, "microphone bias of the corner, for the testbench: SIGNOFF_VMIC"),
+                          ("corner", 1, "marks a corner's parameter file")])
+            plusargs = extract.read_parameters(parameters)
 
-        # MODEL IN ICARUS
-        model = model_figures(work, plusargs, code)
-
-        # TRANSISTORS
-        log = spicedeck.run(BENCH / "model_gain.sp", work, "model_gain", header, netlist,
-                            [f".param code={code}"])
-        transistors = extract.figures(log, ["high_db", "low_db"])
+            # MODEL IN ICARUS
+            model = model_figures(work, plusargs, code)
+            transistors = extract.figures(gain_run.result(), ["high_db", "low_db"])
         delta = extract.worst_delta({"high": model["gain_high_db"], "low": model["gain_low_db"]},
                                     {"high": transistors["high_db"], "low": transistors["low_db"]})
     except (SpiceError, MeasureError, ModelError, OSError) as error:

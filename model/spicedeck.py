@@ -112,8 +112,12 @@ def write_spiceinit(folder):
 
 def run(deck, folder, name, header, netlist, extra=(), timeout=1800):
     """Compose and run one deck in folder, and return its log. Any ngspice error fails."""
+    return run_text(compose(deck, header, netlist, extra), folder, name, timeout)
+
+
+def run_text(text, folder, name, timeout=1800):
+    """Run a composed deck in folder, and return its log. Any ngspice error fails."""
     folder = Path(folder)
-    text = compose(deck, header, netlist, extra)
     (folder / f"{name}.sp").write_text(text)
     with open(folder / f"{name}.log", "w") as log:
         try:

@@ -68,16 +68,21 @@ the model says so when it starts.
 `signoff sim signoff/preamp.toml model --corner CORNER` runs `model/characterise.py` once for
 the corner, on the sign-off header and netlist (the input stage extracted from its layout, the
 other blocks from their schematics, the phase generator as its netlist of kit cells). It runs
-the three block decks and the two whole-circuit decks above, writes the parameter file, picks
-the trim code whose model gain in the high range is nearest 9.6 dB, runs the model in Icarus
-(1 kHz tone of 30 mV in each range after `settle` has fallen, 0.15 s of noise, 20 clock periods
-of ripple, the THD at 250 mVrms), and last runs the whole circuit's AC gain at 1 kHz in both
-ranges at the picked code with path L held (`bench/model_gain.sp`). The whole-circuit decks
-drop the netlist's cells from `bench/fixture.inc` and `spice/preamp.sp` and keep the rest.
+the three block decks, then the two whole-circuit decks above side by side (the transfer driven to
+0.5 V of linear peak by the capacitor ratio, since the loop gain comes from the other deck). As
+soon as the held deck ends it picks the trim code whose model gain in the high range is nearest
+9.6 dB, and starts the whole circuit's AC gain at 1 kHz in both ranges at that code with path L
+held (`bench/model_gain.sp`). Once the transfer is fitted it writes the parameter file and runs
+the model in Icarus (1 kHz tone of 30 mV in each range after `settle` has fallen, 0.15 s of
+noise, 20 clock periods of ripple, the THD at 250 mVrms). The whole-circuit decks drop the
+netlist's cells from `bench/fixture.inc` and `spice/preamp.sp` and keep the rest.
 
-At tt the command took 145 s alone on one core, and 161 s through `signoff sim` with one other
-corner beside it. With the three corners side by side on the shared machine it took 211 s at
-tt, 218 s at slow_cold and 189 s at fast_hot (`elapsed_s`).
+With the decks run one after the other (commit 93416b7), the command took 145 s at tt alone on
+one core, and 211 s at tt, 218 s at slow_cold and 189 s at fast_hot with the three corners side
+by side on the shared machine. Run side by side as above, it took 109 s at tt with the `system`
+bench beside it, using two cores at most. The transfer's drive then differs by 1 % from the
+earlier one, which moved the model's figures at tt by at most 0.01 dB of gain and 0.011 % of THD
+(gain_delta_db 0.058 dB against 0.048 dB); the tables below are those of commit 93416b7.
 
 ## Results
 
