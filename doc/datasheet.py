@@ -346,9 +346,15 @@ def row_source(spec, config, root=ROOT):
     settings = config.benches.get(bench)
     if settings is None:
         raise DatasheetError(f"row {spec.name}: no [[bench]] named {bench}")
-    if "deck" not in settings:
-        raise DatasheetError(f"row {spec.name}: bench {bench} runs a command, so its netlist is not known")
-    holds_stage = STAGE in deck_cells(root / settings["deck"], root)
+    if "deck" in settings:
+        holds_stage = STAGE in deck_cells(root / settings["deck"], root)
+    elif "cell" in settings:
+        # A command simulates the cells that it lists, as signoff hands them over.
+        cells = settings["cell"]
+        holds_stage = STAGE in ([cells] if isinstance(cells, str) else cells)
+    else:
+        raise DatasheetError(f"row {spec.name}: bench {bench} runs a command with no cells, so its"
+                             " netlist is not known")
     return "extracted core" if holds_stage and STAGE in config.drawn else "schematic"
 
 

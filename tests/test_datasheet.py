@@ -166,6 +166,7 @@ def test_a_weighted_density():
 @pytest.mark.parametrize("row, source", [
     ("noise", "extracted core"), ("supply_current", "extracted core"), ("startup", "extracted core"),
     ("bias_loop_phase_margin", "extracted core"), ("bias_startup", "extracted core"),
+    ("function", "extracted core"),
     ("cmfb_linearity", "schematic"), ("gate_offset", "schematic"), ("rf_shift", "schematic"),
     ("model_gain", "model and extracted core"), ("logic_bench", "RTL in Icarus"),
     ("logic_slack", "routed layout (OpenROAD)"),
@@ -181,6 +182,14 @@ def test_row_source_without_the_layout_is_schematic():
     config.drawn.discard("inamp")
     spec = next(spec for spec in config.specs if spec.name == "noise")
     assert datasheet.row_source(spec, config) == "schematic"
+
+
+def test_row_source_of_a_command_without_cells_fails():
+    config = datasheet.load_config(ROOT / "signoff" / "preamp.toml")
+    del config.benches["system"]["cell"]
+    spec = next(spec for spec in config.specs if spec.name == "function")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.row_source(spec, config)
 
 
 def test_model_figures_other_than_the_agreement_are_model():
