@@ -67,7 +67,8 @@ table, which names the run that made them.
      - Only ``supply``, ``ripple``, ``system`` and ``startup`` run the clock, each with a
        100 ns maximum step; the settle counter stops clocking when done. Measured at about
        42 CPU minutes per simulated millisecond, so these decks are shorter than planned.
-     - CI wall time printed by ``.ci/run``; CPU time per simulated millisecond in the README.
+     - CI wall time printed by ``.ci/run`` (2638 s for a4f9180, within 45 minutes, 30 missed);
+       the README gives where the time goes.
    * - 8
      - A high-pass sweep from 1 mHz lies above the corner at -40 C.
      - serious
@@ -191,7 +192,8 @@ table, which names the run that made them.
        records, fewer operating points per deck (``clocked-transient.md``), the input
        stage's configuration signed off beside the preamplifier's instead of after it, and the
        two ranges of ``system`` and the whole-circuit decks of ``model`` run side by side.
-     - CI wall time printed by ``.ci/run``; CPU time per simulated millisecond in the README.
+     - CI wall time printed by ``.ci/run`` (2638 s for a4f9180, within 45 minutes, 30 missed);
+       the README gives where the time goes.
    * - 27
      - The corners cover three combinations of process, supply and temperature. An
        inverter-based stage with split NMOS and PMOS gate levels is most sensitive to the

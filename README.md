@@ -14,7 +14,7 @@ A switched-bias preamplifier for a MEMS microphone on IHP SG13G2, for an always-
 ## Results
 
 <!-- BEGIN results: written by `make datasheet` (doc/datasheet.py), do not edit -->
-The figures below come from the clean-clone CI run of commit a72b4cf on 2026-12-24 (`signoff run signoff/preamp.toml`), whose verdict was SIGNOFF OPEN, and are written by `make datasheet` with the datasheet's own table, which also holds the project's own rows and the drawn input stage's configuration.
+The figures below come from the clean-clone CI run of commit a4f9180 on 2026-12-24 (`signoff run signoff/preamp.toml`), whose verdict was SIGNOFF OPEN, and are written by `make datasheet` with the datasheet's own table, which also holds the project's own rows and the drawn input stage's configuration.
 
 | Row | Limit | Min | Typ | Max | Unit | Values | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -33,10 +33,10 @@ The figures below come from the clean-clone CI run of commit a72b4cf on 2026-12-
 | `function`: Whole circuit with the clock running, both ranges: worst error of the 1 kHz gain | at most 0.5 | 0.1407 | 0.1407 | 0.1871 | dB | 3 | extracted core |
 | `loop_phase_margin`: Phase margin of the differential capacitive feedback loop, both ranges (transistors) | at least 55 | 88.69 | 89.31 to 90.57 | 91.24 | deg | 6 | extracted core |
 | `startup`: From the supply and microphone bias ramps to the output held within 10 mV differential and 20 mV common mode | at most 1000 | 89.01 | 129.6 | 131.8 | us | 3 | extracted core |
-| `model_gain`: Real-number model against the transistors, gain at 1 kHz, both ranges | at most 0.3 |  | not in this run |  | dB | 0 | model and extracted core |
-| `logic_bench`: Failed checks of the phase generator's bench, reset test included | at most 0 |  | not in this run |  |  | 0 | RTL in Icarus |
-| `logic_route`: Routing and design-rule violations of the phase generator | at most 0 |  | not in this run |  |  | 0 | routed layout (OpenROAD) |
-| `logic_slack`: Worst setup and hold slack of the phase generator | at least 0 |  | not in this run |  | ns | 0 | routed layout (OpenROAD) |
+| `model_gain`: Real-number model against the transistors, gain at 1 kHz, both ranges | at most 0.3 | 0.04028 | 0.05795 | 0.05795 | dB | 3 | model and extracted core |
+| `logic_bench`: Failed checks of the phase generator's bench, reset test included | at most 0 | 0 | 0 | 0 |  | 1 | RTL in Icarus |
+| `logic_route`: Routing and design-rule violations of the phase generator | at most 0 | 0 | 0 | 0 |  | 1 | routed layout (OpenROAD) |
+| `logic_slack`: Worst setup and hold slack of the phase generator | at least 0 | 0.1253 | 0.1253 | 0.1253 | ns | 1 | routed layout (OpenROAD) |
 <!-- END results -->
 
 "Extracted core" marks a bench that holds the whole preamplifier with the input stage extracted from its layout (Magic, capacitance only), the CMFB amplifier, coupling capacitors, pseudo-resistors and C_F array from their schematics and the phase generator as its netlist of kit cells; signoff calls such rows "met on the schematic" because of those blocks. The real-number model's agreement row compares the model, whose parameters come from block runs at the same corner, with the whole circuit's AC gain. `logic_bench` runs the RTL inside the model in Icarus, and `logic_route` and `logic_slack` judge the phase generator routed by OpenROAD-flow-scripts. [The datasheet](doc/datasheet.md) holds every row of the same run, the project's own rows and the drawn input stage's configuration among them, with its curves.
@@ -45,7 +45,9 @@ The noise figure is an estimate from `.noise` with path L held on. PSP does not 
 
 The open items stand in `signoff/pending`: the `accumulation` row, whose parked devices stay short of flat band because no rail lies beyond the supply, and three findings of the crossings (`doc/crossings.md`, made by `make crossings` outside CI), THD above 1 % at 1.08 V and 85 C, the outputs near vdd in one mismatch sample at the cold crossings, and no operating point at sf with 1.32 V and 85 C (`doc/notes/crossing-misses.md`). The two stretch rows, `ripple` and `noise_typical`, are printed and missed.
 
-The real-number model (`doc/model.md`) takes C_F, C_C, R_F, R_B, the loop gain, the noise density, the path offsets and a compression curve from block and held-clock runs at each corner. Its THD sweep puts the 1 % THD point of both ranges at 253 to 293 mVrms of output over the three corners, and its range-switching runs show that a switch made with a loud tone present leaves an output offset of up to 0.3 V, which decays with R_F C_F (seconds at tt). The phase generator routes through the kit's stock OpenROAD flow, and its delay line's taps time at 0.48 ns at the fast Liberty corner and 1.29 ns at the slow one (`flow` bench, figures without rows).
+The real-number model (`doc/model.md`) takes C_F, C_C, R_F, R_B, the loop gain, the noise density, the path offsets and a compression curve from block and held-clock runs at each corner. Its THD sweep (`make model-thd` in the CI clone of a4f9180) puts the 1 % THD point of both ranges at 254 to 291 mVrms of output over the three corners, and its range-switching runs (`doc/model.md`) show that a switch made with a loud tone present leaves an output offset of up to 0.3 V, which decays with R_F C_F (seconds at tt). The phase generator routes through the kit's stock OpenROAD flow, and its delay line's taps time at 0.48 ns at the fast Liberty corner and 1.29 ns at the slow one (`flow` bench, figures without rows).
+
+The CI run of a4f9180 took 2638 s on 8 cores (the preamplifier's spec check 2329 s and its three planted faults 280 s, with the input stage's configuration beside it), and the run of dec75ca before it 2699 s, so CI stays within 45 minutes and misses its 30-minute aim. The clocked whole-circuit transients set that time: `system` (0.3 ms per range at each corner, its two ranges run side by side) and `startup` (0.3 ms at each corner and in two mismatch samples) took about 170 of the roughly 310 process-minutes of the spec check. The two start-up mismatch samples, whose project row signoff starts after every locked bench, began 28 minutes into the spec check and were the only preamplifier runs for its last 8 minutes, so a shorter record for them is the next lever on CI time.
 
 ## Use
 

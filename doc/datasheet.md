@@ -75,8 +75,8 @@ The Netlist column says what each figure was simulated on:
 PSP does not model the flicker-noise reset on which the switching relies, so the noise figure is an estimate from `.noise` with one path held on and takes no credit for it.
 
 <!-- BEGIN results: written by `make datasheet` (doc/datasheet.py), do not edit -->
-The figures below come from the clean-clone CI run of commit a72b4cf on 2026-12-24 (`signoff run signoff/preamp.toml`), read from its `spec/values.csv` by `make datasheet`.
-signoff's verdict on that run was SIGNOFF OPEN. It reported these rows as not passed: `model_gain`, `logic_bench`, `logic_route`, `logic_slack`, `accumulation`.
+The figures below come from the clean-clone CI run of commit a4f9180 on 2026-12-24 (`signoff run signoff/preamp.toml`), read from its `spec/values.csv` by `make datasheet`.
+signoff's verdict on that run was SIGNOFF OPEN. It reported these rows as not passed: `accumulation`.
 
 | Row | Limit | Min | Typ | Max | Unit | Values | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -95,10 +95,10 @@ signoff's verdict on that run was SIGNOFF OPEN. It reported these rows as not pa
 | `function`: Whole circuit with the clock running, both ranges: worst error of the 1 kHz gain | at most 0.5 | 0.1407 | 0.1407 | 0.1871 | dB | 3 | extracted core |
 | `loop_phase_margin`: Phase margin of the differential capacitive feedback loop, both ranges (transistors) | at least 55 | 88.69 | 89.31 to 90.57 | 91.24 | deg | 6 | extracted core |
 | `startup`: From the supply and microphone bias ramps to the output held within 10 mV differential and 20 mV common mode | at most 1000 | 89.01 | 129.6 | 131.8 | us | 3 | extracted core |
-| `model_gain`: Real-number model against the transistors, gain at 1 kHz, both ranges | at most 0.3 |  | not in this run |  | dB | 0 | model and extracted core |
-| `logic_bench`: Failed checks of the phase generator's bench, reset test included | at most 0 |  | not in this run |  |  | 0 | RTL in Icarus |
-| `logic_route`: Routing and design-rule violations of the phase generator | at most 0 |  | not in this run |  |  | 0 | routed layout (OpenROAD) |
-| `logic_slack`: Worst setup and hold slack of the phase generator | at least 0 |  | not in this run |  | ns | 0 | routed layout (OpenROAD) |
+| `model_gain`: Real-number model against the transistors, gain at 1 kHz, both ranges | at most 0.3 | 0.04028 | 0.05795 | 0.05795 | dB | 3 | model and extracted core |
+| `logic_bench`: Failed checks of the phase generator's bench, reset test included | at most 0 | 0 | 0 | 0 |  | 1 | RTL in Icarus |
+| `logic_route`: Routing and design-rule violations of the phase generator | at most 0 | 0 | 0 | 0 |  | 1 | routed layout (OpenROAD) |
+| `logic_slack`: Worst setup and hold slack of the phase generator | at least 0 | 0.1253 | 0.1253 | 0.1253 | ns | 1 | routed layout (OpenROAD) |
 | `output_offset`: Differential output offset at the operating point over the mismatch samples, so the split gate bias closes the differential DC loop | at most 30 | 0.07518 | 0.07518 to 5.304 | 5.836 | mV | 60 | extracted core |
 | `gate_offset`: Worst offset of a gate node from the shifter output that biases it, from leakage into the teraohm nodes, at both ends of the temperature range | at most 20 | 1.356 | 2.578 to 3.653 | 4.526 | mV | 6 | schematic |
 | `accumulation`: Parked input devices driven beyond flat band, with the clock running: the worst margin of the gate-to-bulk voltage into accumulation | at least 0 | -903.4 | -686.5 | -462.8 | mV | 3 | extracted core |
@@ -111,8 +111,8 @@ signoff's verdict on that run was SIGNOFF OPEN. It reported these rows as not pa
 | `tail_margin`: Worst drain-source voltage of the input stage's tails above PSP's saturation voltage, from the held-clock operating point of the psrr deck, over the mismatch samples | at least 50 | 52.82 | 70.33 to 79.5 | 90.46 | mV | 60 | extracted core |
 | `bias_loop_phase_margin`: Phase margin of both gate-level servos of the input stage (transistors) | at least 55 | 60.53 | 73.03 to 81.53 | 82.95 | deg | 6 | extracted core |
 | `bias_startup`: Gate bias from the supply and microphone bias ramps, clock held: both tail nodes within 5 mV of their level at 300 us | at most 250 | 199.1 | 220.4 | 236.1 | us | 3 | extracted core |
-| `model_gain_high`: Gain at 1 kHz of the real-number model, high range, at the trim code that the model picks from its own gains (model parameters from the block runs) | 9.1 to 10.1 |  | not in this run |  | dB | 0 | model |
-| `model_gain_low`: Gain at 1 kHz of the real-number model, low range, at the same trim code (model parameters from the block runs) | -0.5 to 0.5 |  | not in this run |  | dB | 0 | model |
+| `model_gain_high`: Gain at 1 kHz of the real-number model, high range, at the trim code that the model picks from its own gains (model parameters from the block runs) | 9.1 to 10.1 | 9.587 | 9.639 | 9.679 | dB | 3 | model |
+| `model_gain_low`: Gain at 1 kHz of the real-number model, low range, at the same trim code (model parameters from the block runs) | -0.5 to 0.5 | 0.1598 | 0.1598 | 0.2038 | dB | 3 | model |
 
 The input stage has a sign-off configuration of its own (`signoff run signoff/inamp.toml`), run beside the one above in the same CI run, which simulates its extracted layout inside the whole circuit. Its verdict was SIGNOFF PASS.
 
@@ -124,7 +124,7 @@ The input stage has a sign-off configuration of its own (`signoff run signoff/in
 ## Curves
 
 <!-- BEGIN curves: written by `make datasheet` (doc/datasheet.py), do not edit -->
-Every curve comes from the clean-clone CI run of commit a72b4cf on 2026-12-24 (`signoff run signoff/preamp.toml`), except the THD sweep of the real-number model.
+Every curve comes from the clean-clone CI run of commit a4f9180 on 2026-12-24 (`signoff run signoff/preamp.toml`), except the THD sweep of the real-number model.
 
 ### Gain against frequency
 
@@ -140,7 +140,9 @@ Noise density of the high range referred to the microphone source, from `.noise`
 
 ### Distortion against output level
 
-The real-number model's THD sweep (`make model-thd`, `build/model/thd_sweep.csv`) had not been run when this datasheet was written, so no curve is shown.
+![THD of the real-number model against output level](datasheet_thd.png)
+
+THD against differential output level from the real-number model at tt, slow_cold and fast_hot, in both ranges (the low range dashed). `make model-thd` wrote `build/model/thd_sweep.csv` on 2026-12-24 in the checkout of commit a4f9180. The dashed lines mark the THD limit, which applies at 250 mVrms and 1 kHz in the high range.
 
 ### Supply rejection and output offset over mismatch
 
@@ -148,6 +150,8 @@ The real-number model's THD sweep (`make model-thd`, `build/model/thd_sweep.csv`
 
 Supply rejection at 1 kHz against the output offset at the operating point, for each of the 20 fixed-seed mismatch samples at every corner (`psrr` bench, extracted core). The dashed line is the supply rejection limit. The output offset limit is at most 30 mV.
 <!-- END curves -->
+
+The model's compression is a polynomial fitted to one transistor transient at 1.4 times the peak of 250 mVrms (`doc/model.md`). In the same CI run its THD at 250 mVrms reads 0.37, 0.89 and 0.63 % at tt, slow_cold and fast_hot (the `model` bench), against 0.43, 0.75 and 0.37 % from the transistor `thd` bench. At fast_hot no static curve fits the transistor transfer well. The dip of the curves near 200 mVrms at tt and slow_cold comes from that polynomial and has not been checked against the transistors.
 
 ## Layout
 
