@@ -2,14 +2,13 @@
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "rtl"))
 
-from icarus_cells import write_cells  # noqa: E402
+from icarus_cells import compile_image, tool  # noqa: E402
 
 TESTBENCH = Path(__file__).resolve().parent / "logic_tb.sv"
 TOP = "logic_tb"
@@ -33,13 +32,6 @@ def parse_failures(log):
     return int(match.group(1))
 
 
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise BenchError(f"{name} not found on PATH")
-    return path
-
-
 def run_bench(design, models, work):
     """Compile the testbench around the model and the phase generator, run it, return the log."""
     sources = [TESTBENCH, *models, design]
@@ -48,26 +40,17 @@ def run_bench(design, models, work):
             raise BenchError(f"no such source: {source}")
 
     work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
     try:
-        cells = write_cells(work)
+        image = compile_image(sources, TOP, work)
+    except RuntimeError as error:
+        raise BenchError(f"compilation failed: {error}") from error
+    try:
+        vvp = tool("vvp")
     except RuntimeError as error:
         raise BenchError(str(error)) from error
 
-    image = work / "logic_tb.vvp"
-    compile_run = subprocess.run(
-        [tool("iverilog"), "-g2012", "-o", str(image), "-s", TOP]
-        + [str(path) for path in sources + cells],
-        capture_output=True,
-        text=True,
-        timeout=300,
-    )
-    (work / "compile.log").write_text(compile_run.stdout + compile_run.stderr)
-    if compile_run.returncode != 0:
-        raise BenchError("compilation failed:\n" + compile_run.stdout + compile_run.stderr)
-
     sim_run = subprocess.run(
-        [tool("vvp"), "-n", str(image)],
+        [vvp, "-n", str(image)],
         capture_output=True,
         text=True,
         timeout=600,

@@ -1,6 +1,5 @@
 import argparse
 import math
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +11,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "rtl"))
 
 import measure  # noqa: E402
-from icarus_cells import write_cells  # noqa: E402
+from icarus_cells import compile_image, tool  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 SOURCES = [ROOT / "model" / "preamp_tb.sv", ROOT / "model" / "preamp.sv", ROOT / "rtl" / "phasegen.sv"]
@@ -27,29 +26,19 @@ class ModelError(Exception):
     pass
 
 
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise ModelError(f"{name} not found on PATH")
-    return path
-
-
 def compile_model(work):
     """Compile the testbench, the model and the phase generator on the kit's cell models."""
-    work = Path(work).resolve()
-    work.mkdir(parents=True, exist_ok=True)
     try:
-        cells = write_cells(work)
+        return compile_image(SOURCES, TOP, work)
     except RuntimeError as error:
         raise ModelError(str(error)) from error
-    image = work / "preamp_tb.vvp"
-    done = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), "-s", TOP]
-                          + [str(path) for path in SOURCES + cells],
-                          capture_output=True, text=True, timeout=300)
-    (work / "iverilog.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise ModelError(f"iverilog failed:\n{done.stdout}{done.stderr}")
-    return image
+
+
+def vvp_path():
+    try:
+        return tool("vvp")
+    except RuntimeError as error:
+        raise ModelError(str(error)) from error
 
 
 def run_model(image, work, name, parameters, **settings):
@@ -58,7 +47,7 @@ def run_model(image, work, name, parameters, **settings):
     work = Path(work).resolve()
     wave = work / f"{name}.txt"
     arguments = [f"+{key}={value}" for key, value in settings.items()]
-    done = subprocess.run([tool("vvp"), "-n", str(image), *parameters, *arguments, f"+wave={wave}"],
+    done = subprocess.run([vvp_path(), "-n", str(image), *parameters, *arguments, f"+wave={wave}"],
                           capture_output=True, text=True, timeout=1200, cwd=work)
     log = done.stdout + done.stderr
     (work / f"{name}.log").write_text(log)

@@ -1,6 +1,8 @@
 import argparse
 import os
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -43,6 +45,28 @@ def write_cells(destination):
     cells = destination / "cells.v"
     cells.write_text(text)
     return [cells, kit_models() / "sg13g2_udp.v"]
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise RuntimeError(f"{name} not found on PATH")
+    return path
+
+
+def compile_image(sources, top, work):
+    """Compile the sources on the kit's cell models into an Icarus image named after the top
+    module, keep the compiler's output in iverilog.log, and return the image."""
+    work = Path(work).resolve()
+    cells = write_cells(work)
+    image = work / f"{top}.vvp"
+    done = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), "-s", top]
+                          + [str(path) for path in [*sources, *cells]],
+                          capture_output=True, text=True, timeout=300)
+    (work / "iverilog.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RuntimeError(f"iverilog failed:\n{done.stdout}{done.stderr}")
+    return image
 
 
 def main():
