@@ -88,3 +88,13 @@ stop. At `reltol=5e-4` the same deck ran to its end in 9 min 18 s against 4 min 
 with a settling time of 141.0 us, the release at 146.43 us and a tone gain of 9.27 dB, so
 `startup` runs at 5e-4. It is not on the long path of the run, which `system` sets.
 
+
+## CI time with the model, the logic and the flow
+With the `model`, `logic` and `flow` benches and two more planted faults, the clean-clone CI run
+of dec75ca took 2699 s against 2156 s for a72b4cf. Every bench ran about a quarter slower than in
+the a72b4cf run, on a machine with more runs than cores for most of the spec check. Running the
+two ranges of `system` side by side (a command around `bench/system.sp`) and the `model` bench's
+two whole-circuit decks side by side brought the run of a4f9180 to 2638 s, with identical figures
+for every row. The spec check then ended with the two start-up mismatch samples, which signoff
+starts after every locked bench (28 minutes into the check) and which ran alone among the
+preamplifier's runs for its last 8 minutes. A shorter record for those samples is the next lever.
