@@ -42,21 +42,36 @@ cload_n outn 0 2p
 
 .control
 save outp outn xdut.xcore.xamp.tn xdut.xcore.xamp.tp xdut.xcore.servo_n xdut.xcore.servo_p xdut.settle
++ xdut.xcore.xamp.target_n xdut.xcore.xamp.target_p
 tran 100n 300u 0 100n
 let settle_v = v(xdut.settle)
 meas tran settle_end find settle_v at=300u
 print settle_end
 
 * SETTLING OF BOTH TAIL NODES
-* The last time either tail node leaves a 5 mV band about its final level.
+* Each tail must settle within 5 mV of its own final level and end within 10 mV of the target
+* that its servo holds, so that a servo stuck at a rail fails. The figure is the later of the
+* last exit from either band, and a tail still outside the target band at the end of the
+* record gives the record's length.
 meas tran tail_n_end find v(xdut.xcore.xamp.tn) at=300u
 meas tran tail_p_end find v(xdut.xcore.xamp.tp) at=300u
-let tail_error = max(abs(v(xdut.xcore.xamp.tn)-tail_n_end), abs(v(xdut.xcore.xamp.tp)-tail_p_end))
-meas tran tail_settled when tail_error=5m cross=last
-let bias_settle_us = 1e6*tail_settled
+meas tran target_n_end find v(xdut.xcore.xamp.target_n) at=300u
+meas tran target_p_end find v(xdut.xcore.xamp.target_p) at=300u
+let tail_n_error_mv = 1000*(tail_n_end-target_n_end)
+let tail_p_error_mv = 1000*(tail_p_end-target_p_end)
+let own_error = max(abs(v(xdut.xcore.xamp.tn)-tail_n_end), abs(v(xdut.xcore.xamp.tp)-tail_p_end))
+let target_error = max(abs(v(xdut.xcore.xamp.tn)-v(xdut.xcore.xamp.target_n)), abs(v(xdut.xcore.xamp.tp)-v(xdut.xcore.xamp.target_p)))
+meas tran own_settled when own_error=5m cross=last
+let bias_settle_us = 300
+if max(abs(tail_n_error_mv), abs(tail_p_error_mv)) < 10
+  meas tran target_settled when target_error=10m cross=last
+  let bias_settle_us = 1e6*max(own_settled, target_settled)
+else
+  echo "Error: a tail node ends outside 10 mV of its target"
+end
 let output_cm_end = (v(outp)+v(outn))/2
 meas tran output_cm_v find output_cm_end at=300u
-print tail_n_end tail_p_end bias_settle_us output_cm_v
+print tail_n_end tail_p_end target_n_end target_p_end tail_n_error_mv tail_p_error_mv bias_settle_us output_cm_v
 set wr_singlescale
 set wr_vecnames
 wrdata bias_startup_wave.txt v(xdut.xcore.xamp.tn) v(xdut.xcore.xamp.tp) output_cm_end v(xdut.xcore.servo_n) v(xdut.xcore.servo_p)
