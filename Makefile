@@ -80,7 +80,7 @@ clean:
 # kept, failures too, and doc/crossings.md is written from signoff's own tables and summaries.
 # psrr runs two mismatch samples, since its rows are differential and read 180 dB without them.
 CROSSING_CONFIG := bench/crossings.toml
-CROSSING_CORNERS := ss_cold_high ss_hot_low ff_hot_low ff_cold_high sf_cold_low sf_hot_high \
+CROSSING_CORNERS := ss_cold_high ss_hot_high ff_hot_low ff_cold_low sf_cold_low sf_hot_high \
   fs_cold_low fs_hot_high ff_passives_wcs ss_passives_bcs
 CROSSING_BENCHES := cmfb_sweep leakage psrr cmfb_loop diff_loop bias_loop noise gain supply thd
 CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
