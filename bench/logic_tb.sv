@@ -55,7 +55,7 @@ module logic_tb;
   bit      line_enabled = 0;                 // reset synchroniser released
   logic    range_meta_expected = 1'b0;
   logic    range_hi_expected = 1'b0;
-  int      settle_edges = 0;                 // rising edges since the count last restarted
+  int      settle_edges = 0;                 // rising edges since reset was released
   realtime last_rise = -1.0;
   realtime last_reset = -1.0;
 
@@ -73,9 +73,7 @@ module logic_tb;
   always @(posedge clk) begin : reference
     last_rise = $realtime;
     if (rst_n) begin
-      if (line_enabled && range_meta_expected !== range_hi_expected)
-        settle_edges = 0;
-      else if (line_enabled && settle_edges < SETTLE_PERIODS)
+      if (line_enabled && settle_edges < SETTLE_PERIODS)
         settle_edges++;
       line_enabled = reset_meta_expected;
       reset_meta_expected = 1;
@@ -254,14 +252,18 @@ module logic_tb;
     repeat (24) @(posedge clk);
     expect_gated(8);
 
-    // Range changes, one of them inside a running count.
-    set_range(1'b0);
-    repeat (20) @(posedge clk);
-    set_range(1'b1);
-    repeat (6) @(posedge clk);
-    set_range(1'b0);
-    repeat (20) @(posedge clk);
-    expect_gated(4);
+    // Range changes leave the finished count gated.
+    fork
+      expect_gated(40);
+      begin
+        set_range(1'b0);
+        repeat (20) @(posedge clk);
+        set_range(1'b1);
+        repeat (6) @(posedge clk);
+        set_range(1'b0);
+      end
+    join
+    repeat (4) @(posedge clk);
 
     // Reset again while path R is active, then release with the clock low.
     @(posedge clk);
@@ -276,7 +278,11 @@ module logic_tb;
     @(negedge clk);
     #(PERIOD / 4);
     rst_n = 1'b1;
-    repeat (22) @(posedge clk);
+
+    // A range change inside the running count.
+    repeat (6) @(posedge clk);
+    set_range(1'b0);
+    repeat (16) @(posedge clk);
     expect_gated(4);
     #(PERIOD / 2);
 

@@ -36,27 +36,24 @@ module phasegen (
   // RANGE SYNCHRONISER
   logic range_meta;
   logic range_sync;
-  logic range_change;
 
   // Reset straight from the pin, so that the synchronised range is in place
-  // when the counter leaves reset and does not restart it.
+  // when the counter leaves reset.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       {range_sync, range_meta} <= 2'b00;
     else
       {range_sync, range_meta} <= {range_meta, range};
 
-  // The first stage is compared here, so settle rises on the same edge as
-  // range_sync. Like the second stage, the counter samples it one full period
-  // after it was clocked.
-  assign range_change = range_sync ^ range_meta;
-
   // SETTLE COUNTER
+  // Runs once after reset. A range change does not restart it, because the
+  // unused feedback plates rest at the input nodes' level and switching them
+  // stores no charge.
   logic [4:0] settle_count;  // bit 4 set once 16 periods have passed
   logic       count_enable;
   logic       count_clk;
 
-  assign count_enable = ~settle_count[4] | range_change;
+  assign count_enable = ~settle_count[4];
 
   (* keep *)
   sg13g2_lgcp_1 count_clock_gate (
@@ -67,8 +64,6 @@ module phasegen (
 
   always_ff @(posedge count_clk or negedge reset_n)
     if (!reset_n)
-      settle_count <= 5'd0;
-    else if (range_change)
       settle_count <= 5'd0;
     else
       settle_count <= settle_count + 5'd1;
