@@ -425,6 +425,53 @@ def measure_gain(args):
     return figures + [("gain_error_db", max(errors))]
 
 
+def window_offset(time, value, freq, start, periods):
+    """Offset of a tone at freq, fitted with the tone by least squares over whole periods from
+    start, on a uniform grid so that the simulator's own steps weigh nothing. Returns the offset
+    and the tone's peak amplitude."""
+    if not freq > 0:
+        raise MeasureError("--freq must be positive")
+    if periods < 1:
+        raise MeasureError("--periods must be at least 1")
+    stop = start + periods / freq
+    slack = EDGE_TOLERANCE * (periods / freq)
+    if start < time[0] - slack or stop > time[-1] + slack:
+        raise MeasureError(f"the record from {time[0]:.6g} to {time[-1]:.6g} s does not cover "
+                           f"{periods} periods from {start:.6g} s")
+    inside = np.count_nonzero((time >= start) & (time <= stop))
+    if inside < 8 * periods:
+        raise MeasureError(f"{inside} points in the fit window from {start:.6g} s, "
+                           f"at least {8 * periods} needed")
+    count = 1024 * periods
+    grid = start + (stop - start) * np.arange(count) / count
+    phase = 2 * np.pi * freq * grid
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase)])
+    weights = np.linalg.lstsq(basis, np.interp(grid, time, value), rcond=None)[0]
+    return float(weights[2]), float(math.hypot(weights[0], weights[1]))
+
+
+def measure_offset(args):
+    if len(args.change) != len(args.label):
+        raise MeasureError("give one --label for each --change")
+    if not args.change:
+        raise MeasureError("no --change given")
+    for label in args.label:
+        if not NAME_PATTERN.match(label):
+            raise MeasureError(f"label {label!r} is no figure name")
+    if len(set(args.label)) != len(args.label):
+        raise MeasureError("labels repeat")
+    if not args.after >= 0:
+        raise MeasureError("--after must not be negative")
+    data = read_table(args.file, "time", 2)
+    time, value = data[:, 0], data[:, 1]
+    figures, worst = [], 0.0
+    for change, label in zip(args.change, args.label):
+        offset, amplitude = window_offset(time, value, args.freq, change + args.after, args.periods)
+        figures += [(f"{label}_mv", offset * 1e3), (f"{label}_tone_mv", amplitude * 1e3)]
+        worst = max(worst, abs(offset) * 1e3)
+    return figures + [("offset_mv", worst)]
+
+
 # COMMAND LINE
 
 def add_fit_options(sub):
@@ -473,6 +520,13 @@ def build_parser():
     sub = add("corner", measure_corner, "high-pass corner below 1 kHz")
     sub.add_argument("--drop", type=float, default=3.0, help="drop from the 1 kHz gain (dB)")
     sub.add_argument("--name", default="corner_hz", help="figure name")
+
+    sub = add("offset", measure_offset, "offset of a tone over whole periods after each range change")
+    sub.add_argument("--freq", type=float, required=True, help="tone frequency (Hz)")
+    sub.add_argument("--change", type=float, action="append", default=[], help="time of a change (s)")
+    sub.add_argument("--label", action="append", default=[], help="figure name of that change")
+    sub.add_argument("--after", type=float, required=True, help="start of the fit after each change (s)")
+    sub.add_argument("--periods", type=int, default=1)
 
     sub = kinds.add_parser("gain", help="gain of one tone in both ranges and the worst error from the targets")
     sub.add_argument("file_high", help="wrdata file of the high range")

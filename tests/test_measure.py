@@ -683,6 +683,61 @@ def test_gain_failures(tmp_path, case):
 
 # FAILURES COMMON TO EVERY KIND
 
+# OFFSET AFTER A RANGE CHANGE
+
+def write_changes(path, first_offset, second_offset):
+    # 0.354 V peak, a third of it after the first change at 0.25 ms, back after the second at
+    # 6.25 ms, each change leaving its own offset, on uneven steps with a point at each change
+    # as the range pin's breakpoints give
+    time = np.unique(np.concatenate([np.linspace(0, 12.25e-3, 4001), np.linspace(0.2e-3, 0.3e-3, 501),
+                                     [0.25e-3, 6.25e-3]]))
+    tone = 0.354 * np.sin(2 * np.pi * 1e3 * time)
+    scale = np.where((time > 0.25e-3) & (time <= 6.25e-3), 1 / 3, 1.0)
+    offset = np.where(time <= 0.25e-3, 0.0, np.where(time <= 6.25e-3, first_offset, second_offset))
+    return write_tran(path, time, scale * tone + offset)
+
+
+def offset_figures(path, *extra):
+    return figures("offset", path, "--freq", 1000, "--change", 0.25e-3, "--label", "high_to_low",
+                   "--change", 6.25e-3, "--label", "low_to_high", "--after", 5e-3, *extra)
+
+
+def test_offset_known_values(tmp_path):
+    result = offset_figures(write_changes(tmp_path / "wave.txt", 0.004, -0.0015))
+    assert result["high_to_low_mv"] == pytest.approx(4.0, abs=0.01)
+    assert result["low_to_high_mv"] == pytest.approx(-1.5, abs=0.01)
+    assert result["high_to_low_tone_mv"] == pytest.approx(118.0, abs=0.1)
+    assert result["low_to_high_tone_mv"] == pytest.approx(354.0, abs=0.1)
+    assert result["offset_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second, worst", [(0.002, -0.007, 7.0), (-0.009, 0.003, 9.0)])
+def test_offset_worst_of_both_directions(tmp_path, first, second, worst):
+    result = offset_figures(write_changes(tmp_path / "wave.txt", first, second))
+    assert result["offset_mv"] == pytest.approx(worst, abs=0.01)
+
+
+def test_offset_window_of_two_periods(tmp_path):
+    path = write_changes(tmp_path / "wave.txt", 0.004, -0.0015)
+    result = figures("offset", path, "--freq", 1000, "--change", 0.25e-3, "--label", "first",
+                     "--after", 4e-3, "--periods", 2)
+    assert result["first_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+@pytest.mark.parametrize("extra", [
+    ["--change", 0.25e-3, "--label", "late", "--after", 12e-3],
+    ["--change", -1e-3, "--label", "early", "--after", 0],
+    ["--change", 0.25e-3, "--after", 5e-3],
+    ["--change", 0.25e-3, "--label", "x", "--change", 6.25e-3, "--label", "x", "--after", 5e-3],
+    ["--change", 0.25e-3, "--label", "2bad", "--after", 5e-3],
+    ["--after", 5e-3],
+    ["--change", 0.25e-3, "--label", "first", "--after", 5e-3, "--periods", 0],
+])
+def test_offset_failures(tmp_path, extra):
+    path = write_changes(tmp_path / "wave.txt", 0.004, -0.0015)
+    assert_fails("offset", path, "--freq", 1000, *extra)
+
+
 def valid_input(kind, path):
     if kind == "noise":
         freq = np.geomspace(20, 20e3, 31)
@@ -693,6 +748,10 @@ def valid_input(kind, path):
     if kind == "loop":
         freq = np.geomspace(1, 1e8, 141)
         return write_loop(path, freq, 1000 / ((1 + 1j * freq / 1e3) * (1 + 1j * freq / 1e6))), []
+    if kind == "offset":
+        time = np.linspace(0, 2e-3, 2001)
+        return write_tran(path, time, np.sin(2 * np.pi * 1e3 * time)), ["--freq", 1000, "--change", 0,
+                                                                        "--label", "only", "--after", 0.5e-3]
     if kind == "settle":
         time = np.linspace(0, 1e-3, 1001)
         diff, common = 0.5 * np.exp(-time / 50e-6), np.full_like(time, 0.6)
@@ -701,7 +760,7 @@ def valid_input(kind, path):
     return write_wrdata(path, ["frequency", "gain_db"], freq, high_pass_db(freq, 10)), []
 
 
-KINDS = ["noise", "thd", "tone", "ripple", "loop", "settle", "corner"]
+KINDS = ["noise", "thd", "tone", "ripple", "loop", "settle", "corner", "offset"]
 
 
 @pytest.mark.parametrize("kind", KINDS)
