@@ -173,10 +173,13 @@ module preamp (
   // The microphone node (C_M, C_C and its parasitic against R_B) and the feedback capacitor
   // (against R_F) are each a leaky integrator of the charge they receive. While settle is high,
   // or unknown before the first reset, their switches short R_B and R_F, so both are reset and
-  // the output carries the offset alone.
+  // the output carries the offset alone. The feedback state is a charge, because a range change
+  // switches capacitors in or out from plates held at the input nodes' level, which moves no
+  // charge at the virtual grounds, so the output rescales to the new C_F at once.
   real source, source_last = 0.0;
   real mic_node = 0.0;                       // V, differential, about vmic
   real charge, charge_last = 0.0;            // C, into the virtual grounds
+  real held = 0.0;                           // C on C_F
   real feedback = 0.0;                       // V across C_F
   real swing = 0.0;                          // V, differential output less the offset
 
@@ -188,13 +191,15 @@ module preamp (
     if (settle !== 1'b0) begin
       mic_node = 0.0;
       charge = 0.0;
+      held = 0.0;
       feedback = 0.0;
       swing = 0.0;
     end else begin
       cf = range_hi ? cf_high[code] : cf_low[code];
       mic_node = mic_node * $exp(-DT / (rb * c_mic)) + cm / c_mic * (source - source_last);
       charge = cc * mic_node;
-      feedback = feedback * $exp(-DT / (rf * cf)) + (charge - charge_last) / cf;
+      held = held * $exp(-DT / (rf * cf)) + charge - charge_last;
+      feedback = held / cf;
       swing = compress(feedback * loop_share(cf));
     end
 

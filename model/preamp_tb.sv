@@ -122,4 +122,7 @@ module preamp_tb;
   always @(dut.settle)
     $display("settle %b at %.9e", dut.settle, $realtime * 1.0e-9);
 
+  always @(dut.range_hi)
+    $display("range_hi %b at %.9e", dut.range_hi, $realtime * 1.0e-9);
+
 endmodule

@@ -24,6 +24,7 @@ SWITCH_LEVELS = (0.1, 0.25)  # V rms output in the high range
 SWITCH_PHASES = 8
 SWITCH_BEFORE = 2e-3        # s of tone in the first range
 SWITCH_AFTER = 20e-3        # s recorded after the range pin changes
+SWITCH_LATE = 5e-3          # s from range_hi to the later offset fit
 RECOVERY_DB = 0.1
 
 
@@ -125,7 +126,7 @@ def events(log, name):
 
 def period_amplitudes(time, value, start, freq=1e3, hop=1e-4):
     """Amplitude of the tone in each one-period window from start, with its offset, every hop.
-    A linear drift is fitted as well, because the offset left by the release decays within a
+    A linear drift is fitted as well, because an offset left by the change decays within a
     window at fast_hot and would otherwise leak into the tone."""
     result = []
     begin = start
@@ -177,32 +178,32 @@ def switching_case(run, start_label, output_level, phase_index):
     data = icarus.measure.read_table(str(wave), "time", 2)
     time, value = data[:, 0], data[:, 1]
 
-    settles = [(level, at) for level, at in events(log, "settle") if at >= switch_at]
-    if [level for level, _ in settles] != ["1", "0"]:
-        raise MeasureError(f"{name}: settle did not rise and fall once after the switch: {settles}")
-    rise, release = settles[0][1], settles[1][1]
-    before = np.interp(rise - 1e-9, time, value)
-    held = np.interp(rise + 2e-6, time, value)
+    if [event for event in events(log, "settle") if event[1] >= switch_at]:
+        raise MeasureError(f"{name}: settle moved after the range pin")
+    moves = [(level, at) for level, at in events(log, "range_hi") if at >= switch_at]
+    if [level for level, _ in moves] != [str(1 - start_level)]:
+        raise MeasureError(f"{name}: range_hi did not move once after the range pin: {moves}")
+    change = moves[0][1]
 
-    amplitudes = period_amplitudes(time, value, release)
-    release_phase = (360 * 1e3 * (release - tone_at)) % 360
+    amplitudes = period_amplitudes(time, value, change)
+    late = icarus.measure.window_offset(time, value, 1e3, change + SWITCH_LATE, 1)[0]
+    change_phase = (360 * 1e3 * (change - tone_at)) % 360
     return {
         "direction": f"{start_label} to {other}",
         "level": output_level,
-        "phase": release_phase,
-        "delay_us": (rise - switch_at) * 1e6,
-        "window_us": (release - rise) * 1e6,
-        "step_mv": abs(held - before) * 1e3,
+        "phase": change_phase,
+        "delay_us": (change - switch_at) * 1e6,
         "offset_mv": amplitudes[0][2] * 1e3,
+        "late_mv": late * 1e3,
         "recovery_ms": recovery_ms(amplitudes, steady_level(run, other, amplitude), switch_at),
     }
 
 
 def switching_command(arguments):
-    print("| Corner | Direction | Output before (mVrms, high range) | Release phase (deg) "
-          "| Settle rises after (us) | Settle window (us) | Step at settle (mV) "
-          "| Offset after release (mV) | Back within 0.1 dB after (ms) |")
-    print("|---|---|---|---|---|---|---|---|---|")
+    print("| Corner | Direction | Output before (mVrms, high range) | Change phase (deg) "
+          "| range_hi moves after (us) | Offset, first period (mV) "
+          f"| Offset, {SWITCH_LATE * 1e3:.0f} ms after (mV) | Back within 0.1 dB after (ms) |")
+    print("|---|---|---|---|---|---|---|---|")
     for corner in arguments.corners:
         run = Run(arguments.runs, corner, "switching")
         for start_label, _ in RANGES:
@@ -215,8 +216,8 @@ def switching_command(arguments):
                     else:
                         recovery = f"{recovery:.2f}"
                     print(f"| {corner} | {case['direction']} | {level * 1e3:.0f} | {case['phase']:.0f} "
-                          f"| {case['delay_us']:.1f} | {case['window_us']:.1f} | {case['step_mv']:.1f} "
-                          f"| {case['offset_mv']:.1f} | {recovery} |", flush=True)
+                          f"| {case['delay_us']:.1f} | {case['offset_mv']:.2f} | {case['late_mv']:.2f} "
+                          f"| {recovery} |", flush=True)
 
 
 def main(argv=None):
