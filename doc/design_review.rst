@@ -123,8 +123,9 @@ table, which names the run that made them.
      - Unused C_F plates float behind off lv switches in the high range; their leakage and
        channel noise reach the input node (49.5 uVrms at fast_hot).
      - serious
-     - Every unused plate is held at vss by its own switch, so no plate is high-ohmic. The
-       held plates add about 1 pF to the input node (``cfb-switch-noise.md``).
+     - Every unused plate is held by its own switch, so no plate is high-ohmic. The held
+       plates add about 1 pF to the input node (``cfb-switch-noise.md``). The hold level is
+       now a shared vdd/2 divider in place of vss (row 31).
      - Row ``noise`` at every corner.
    * - 17
      - The switched wells carry no junction in the schematic.
@@ -228,16 +229,20 @@ table, which names the run that made them.
      - The ``logic`` bench checks the order and spacing of every step at each edge, and ``flow``
        prints each tap's delay at the slow and fast corners of the routed layout.
    * - 31
-     - A range change made with a loud tone present releases settle at an arbitrary point of the
-       tone. The microphone node and C_F restart from that instant, so the output keeps an
-       offset of the new gain times the source voltage at the release, up to 0.3 V at 250 mVrms,
-       which decays with R_F C_F (5 s at tt, 160 s at slow_cold). Offset and tone together reach
-       into the compression, and the tone stays more than 0.1 dB low for the whole 20 ms record.
+     - A range change made with a loud tone present released settle at an arbitrary point of
+       the tone. The microphone node and C_F restarted from that instant, so the output kept an
+       offset of the new gain times the source voltage at the release, up to 0.3 V at
+       250 mVrms, which decays with R_F C_F (5 s at tt, 160 s at slow_cold).
      - serious
-     - None in this design. The range pin changes the gain without a transient only in quiet
-       passages. The offset is the held charge itself, so a fix needs a release timed to the
-       signal or a faster recovery of R_F after settle.
-     - ``make model-switching`` (``doc/model.md``, section Range switching), outside CI.
+     - Unused C_F output plates rest at a shared vdd/2 hold level, the input nodes' own level,
+       through lv transmission gates, so switching a plate moves no charge at the virtual
+       ground and the output only rescales. A range change no longer restarts settle, so R_B,
+       R_F and R_G stay out of it (``range-switch-offset.md``). At fast_hot a loud tone in the
+       high range drifts the output by about 12 mV within 10 ms with no change at all, which
+       keeps the row above its limit there.
+     - Row ``range_change_offset`` (``range_change``, offset 5 ms after a change at the tone's
+       peak, both directions, at most 10 mV) at every corner, ``make model-switching`` outside
+       CI, and the ``logic`` bench for the count that no longer restarts.
 
 Parked devices and flat band
 ----------------------------

@@ -45,7 +45,7 @@ The noise figure is an estimate from `.noise` with path L held on. PSP does not 
 
 The open items stand in `signoff/pending`: the `accumulation` row, whose parked devices stay short of flat band because no rail lies beyond the supply, and three findings of the crossings (`doc/crossings.md`, made by `make crossings` outside CI), THD above 1 % at 1.08 V and 85 C, the outputs near vdd in one mismatch sample at the cold crossings, and no operating point at sf with 1.32 V and 85 C (`doc/notes/crossing-misses.md`). The two stretch rows, `ripple` and `noise_typical`, are printed and missed.
 
-The real-number model (`doc/model.md`) takes C_F, C_C, R_F, R_B, the loop gain, the noise density, the path offsets and a compression curve from block and held-clock runs at each corner. Its THD sweep (`make model-thd` in the CI clone of a4f9180) puts the 1 % THD point of both ranges at 254 to 291 mVrms of output over the three corners, and its range-switching runs (`doc/model.md`) show that a switch made with a loud tone present leaves an output offset of up to 0.3 V, which decays with R_F C_F (seconds at tt). The phase generator routes through the kit's stock OpenROAD flow, and its delay line's taps time at 0.48 ns at the fast Liberty corner and 1.29 ns at the slow one (`flow` bench, figures without rows).
+The real-number model (`doc/model.md`) takes C_F, C_C, R_F, R_B, the loop gain, the noise density, the path offsets and a compression curve from block and held-clock runs at each corner. Its THD sweep (`make model-thd` in the CI clone of a4f9180) puts the 1 % THD point of both ranges at 254 to 291 mVrms of output over the three corners, and its range-switching runs at tt (`doc/model.md`) leave an offset of at most 0.4 mV after a change at any phase of a loud tone, since the unused C_F plates rest at the input nodes' level and a change no longer restarts the settle window. The transistor row `range_change_offset` judges the same at every corner. The phase generator routes through the kit's stock OpenROAD flow, and its delay line's taps time at 0.48 ns at the fast Liberty corner and 1.29 ns at the slow one (`flow` bench, figures without rows).
 
 The CI run of a4f9180 took 2638 s on 8 cores (the preamplifier's spec check 2329 s and its three planted faults 280 s, with the input stage's configuration beside it), the run of dec75ca before it 2699 s, and the run of 486d617 after it, which changes the Icarus compile step and notes and gave the same figure for every row, 2532 s. CI stays within 45 minutes and misses its 30-minute aim. The clocked whole-circuit transients set that time: `system` (0.3 ms per range at each corner, its two ranges run side by side) and `startup` (0.3 ms at each corner and in two mismatch samples) took about 170 of the roughly 310 process-minutes of the spec check. The two start-up mismatch samples, whose project row signoff starts after every locked bench, began 28 minutes into the spec check and were the only preamplifier runs for its last 8 minutes, so a shorter record for them is the next lever on CI time.
 

@@ -23,8 +23,8 @@ With v_s the microphone source (`micp - micn` plus the input-referred noise) and
 - The microphone node, C_M in series with C_C and its parasitic C_p, leaks to `vmic` through
   R_B: m[n] = m[n-1] exp(-Δt/R_B C_mic) + (C_M/C_mic)(v_s[n] - v_s[n-1]), with
   C_mic = C_M + C_C + C_p.
-- The charge q = C_C m reaches the virtual ground, and the voltage across C_F leaks through
-  R_F: v_F[n] = v_F[n-1] exp(-Δt/R_F C_F) + (q[n] - q[n-1])/C_F.
+- The charge q = C_C m reaches the virtual ground, and the charge that it leaves on C_F leaks
+  through R_F: q_F[n] = q_F[n-1] exp(-Δt/R_F C_F) + q[n] - q[n-1], and v_F = q_F/C_F.
 - The loop takes its share |T/(1+T)| of that, with T the loop gain at 1 kHz scaled by C_F from
   the C_F at which it was taken.
 - The compression y = u + Σ c_k u^k acts on that linear output u, which is first held within
@@ -34,9 +34,11 @@ With v_s the microphone source (`micp - micn` plus the input-referred noise) and
 
 In band this gives the gain C_s/C_F |T/(1+T)| with C_s = C_M C_C/(C_M + C_C + C_p), and
 high-pass corners at 1/(2π R_B C_mic) and 1/(2π R_F C_F). While `settle` is high (or unknown,
-before the first reset) the settle switches short R_B, R_F and R_G, so m and v_F are held at
-zero and the output carries the path offset alone. `range_hi` picks C_F of the high or low
-range at the trim pins' code. The path whose gate and drain switches are both on sets the
+before the first reset) the settle switches short R_B, R_F and R_G, so m and q_F are held at
+zero and the output carries the path offset alone. `settle` rises only at reset. `range_hi`
+picks C_F of the high or low range at the trim pins' code. The array switches capacitors in
+or out from plates held at the input nodes' level, which moves no charge at the virtual
+ground, so a range change keeps q_F and the output takes the new gain at once. The path whose gate and drain switches are both on sets the
 offset, so the output steps by the difference at each swap. The noise is a white sequence plus
 ten first-order low-passed sequences (poles from 2 Hz to 63 kHz), each drawn with
 `$dist_normal` from one fixed seed, and sized so that their densities add up to the measured
@@ -166,40 +168,31 @@ that of the fitted polynomial near zero, and its digits below 0.01 % mean little
 `make model-switching` runs a 1 kHz tone for 2 ms in one range and then toggles the range pin,
 at eight points of the tone's period, in both directions, with the input set for 100 and
 250 mVrms of output in the high range. The output is recorded for 20 ms after the toggle. Each
-case gives the delay from the range pin to the rise of `settle`, the length of the settle
-window, the step of the output when it is held, the offset that the release leaves (fitted over
-the first period after it), and the time from the toggle until every one-period window of the
-tone holds its steady level in the new range within 0.1 dB. That steady level comes from a run
-that stays in the new range. The one-period window puts a floor of 1.12 ms on the last column.
-Made with the files of commit 93416b7 on the parameters of the runs above. The table gives the
-range over the eight cases of each row.
+case gives the delay from the range pin to the move of `range_hi`, the offset fitted with the
+tone over the first period after that move and over the period that starts 5 ms after it, and
+the time from the toggle until every one-period window of the tone holds its steady level in
+the new range within 0.1 dB. That steady level comes from a run that stays in the new range,
+and the one-period window puts a floor of about 1.01 ms on the last column. The sweep fails a
+case in which `settle` moves after the pin.
 
-| Corner | Direction | Output (mVrms, high range) | Settle rises after (us) | Settle window (us) | Largest step when held (mV) | Largest offset after release (mV) | Back within 0.1 dB after (ms) | Not within 0.1 dB after 20 ms |
-|---|---|---|---|---|---|---|---|---|
-| tt | high to low | 100 | 7.1 to 10.7 | 114.3 | 90 | 48 | 1.12 to 1.13 | 0 of 8 |
-| tt | high to low | 250 | 7.1 to 10.7 | 114.3 | 224 | 119 | 1.12 to 1.13 | 0 of 8 |
-| tt | low to high | 100 | 7.1 to 10.7 | 114.3 | 30 | 141 | 1.12 to 1.13 | 0 of 8 |
-| tt | low to high | 250 | 7.1 to 10.7 | 114.3 | 75 | 296 | 1.12 | 6 of 8 |
-| slow_cold | high to low | 100 | 7.1 to 10.7 | 114.3 | 90 | 48 | 1.12 to 1.13 | 0 of 8 |
-| slow_cold | high to low | 250 | 7.1 to 10.7 | 114.3 | 224 | 118 | 1.12 to 1.13 | 0 of 8 |
-| slow_cold | low to high | 100 | 7.1 to 10.7 | 114.3 | 30 | 141 | 1.12 to 1.13 | 0 of 8 |
-| slow_cold | low to high | 250 | 7.1 to 10.7 | 114.3 | 75 | 300 | 1.12 | 6 of 8 |
-| fast_hot | high to low | 100 | 7.1 to 10.7 | 114.3 | 91 | 48 | 1.12 to 1.13 | 0 of 8 |
-| fast_hot | high to low | 250 | 7.1 to 10.7 | 114.3 | 230 | 120 | 1.12 to 1.13 | 1 of 8 |
-| fast_hot | low to high | 100 | 7.1 to 10.7 | 114.3 | 30 | 141 | 1.12 to 15.42 | 0 of 8 |
-| fast_hot | low to high | 250 | 7.1 to 10.7 | 114.3 | 76 | 302 | 1.12 to 18.63 | 4 of 8 |
+Made with `make model-switching MODEL_CORNERS=tt`, on the parameters of the `model` bench run at
+tt with the mid-rail hold of the C_F plates (trim code 3, rows `model_gain` 0.059 dB,
+`model_gain_high` 9.641 dB and `model_gain_low` 0.160 dB, all met). Each row gives the range over
+the eight cases. slow_cold and fast_hot were not run.
 
-The settle window is the 16 clock periods of the counter, and `settle` rises one or one and a half
-periods after the pin, at the synchroniser's second edge. While the output is held, the tone keeps
-moving the microphone source, and at the release the microphone node and C_F start again from
-zero. The output therefore carries an offset equal to the new gain times the source voltage at the
-release, which decays with R_F C_F: 5 s in the high range at tt, 160 s at slow_cold and 40 ms at
-fast_hot, and three times as long in the low range. When the offset and the tone's peak together
-reach into the compression (the 1 % THD point at tt is a peak of 393 mV), the tone stays more than
-0.1 dB low for as long as the offset lasts. That happens after a switch to the high range at 250
-mVrms in six of eight cases at tt and slow_cold, and in four at fast_hot, where the offset decays
-within the record in the others, and once at fast_hot after a switch to the low range. A release near a zero crossing of the tone leaves almost no
-offset. The asymmetric fit at fast_hot makes its rows depend on the sign of the offset.
+| Corner | Direction | Output (mVrms, high range) | `range_hi` moves after (us) | Offset, first period (mV) | Offset, 5 ms after (mV) | Back within 0.1 dB after (ms) |
+|---|---|---|---|---|---|---|
+| tt | high to low | 100 | 7.1 to 10.7 | -0.02 to -0.01 | -0.02 to -0.01 | 1.01 |
+| tt | high to low | 250 | 7.1 to 10.7 | -0.04 to -0.03 | -0.04 to -0.03 | 1.01 |
+| tt | low to high | 100 | 7.1 to 10.7 | -0.08 to -0.05 | -0.07 to -0.04 | 1.01 |
+| tt | low to high | 250 | 7.1 to 10.7 | 0.37 to 0.40 | 0.37 to 0.40 | 1.01 |
+
+`range_hi` moves one or one and a half clock periods after the pin, at the synchroniser's second
+edge. The offset is the same at every phase of the change, so it is no charge left by the
+change. At 250 mVrms in the high range it is the DC term of the fitted compression, which a run
+that stays in the high range shows as well. Before the mid-rail hold, a change restarted the
+settle window and left an offset of up to 0.3 V, with the tone more than 0.1 dB low for the
+whole record in 6 of 8 cases at tt (note "Offset after a range change under a tone").
 
 ## Planted fault
 

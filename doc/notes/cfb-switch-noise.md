@@ -43,3 +43,9 @@ once `vmic` reaches `cfb`.
 A per-device split of the first fast_hot run with driven plates gave the C_F array 1.4 uVrms of
 the total and the input devices most of the rest. slow_cold rises because of the added
 capacitance, since its switches were quiet at -40 C.
+
+## Hold level at vdd/2
+The unused plates now go to a vdd/2 divider shared by both halves, through lv transmission
+gates of 15.5 kOhm at slow_cold (note "Offset after a range change under a tone"). `noise` at tt
+read 13.12 uVrms on that design (schematic, no mismatch samples), against 13.11 uVrms before,
+so the gates' own noise adds nothing visible and the divider's noise stays common mode.

@@ -4,17 +4,83 @@
 `make model-switching` toggles the range pin while a 1 kHz tone runs. After a switch to the high
 range with 250 mVrms of output, the output kept an offset of up to 0.3 V, and the tone stayed
 more than 0.1 dB below its settled level for the whole 20 ms record in 6 of 8 cases at tt and
-slow_cold and 4 of 8 at fast_hot (`doc/model.md`, section Range switching, model parameters from
-the `model` bench of commit 93416b7).
+slow_cold and 4 of 8 at fast_hot (model parameters from the `model` bench of commit 93416b7).
 
 ## Cause
-The settle window shorts R_B, R_F and R_G while the tone keeps moving the microphone source. At
-the release the microphone node and C_F start again from that instant, so the output carries the
-new gain times the source voltage at the release. The offset decays with R_F C_F, 5 s in the high
-range at tt and 160 s at slow_cold, and with the tone's peak it reaches into the compression.
+A range change restarted the 16-period settle window, which shorts R_B, R_F and R_G while the
+tone keeps moving the microphone source. At the release the microphone node and C_F started
+again from that instant, so the output carried the new gain times the source voltage at the
+release. The offset decays with R_F C_F, 5 s in the high range at tt and 160 s at slow_cold.
+
+The reset was needed because the unused C_F plates were held at vss. A plate switched between
+the output and vss steps by the whole output level, about 0.6 V, and through its capacitor that
+step lands on the input node as charge.
 
 ## Fix
-None in this design. The range pin changes the gain cleanly only in quiet passages, or when the
-release falls near a zero crossing of the signal. A fix needs a release timed to the signal or a
-faster recovery of R_F after settle. Review row 31 keeps the finding, and the model's switching
-run is the test that shows it; transistor runs of the switch were not made.
+The C_F input plates stay on the input node and only the output plates switch. Every unused
+output plate now rests at a hold level of about vdd/2, the level at which the input nodes sit
+(R_F ties them to the outputs' DC level). A plate at the input node's level carries no charge,
+so by charge conservation at the virtual ground a capacitor switched in or out only rescales
+the output to the new gain. What is left is an offset of C_switched/C_total times the distance
+between the hold level and the input node's DC level. Both halves share one hold node, so that
+offset, the node's noise and its supply ripple are common mode, apart from the two halves'
+mismatch.
+
+- `cfb` holds its own divider for the hold level, the quiet node's two lv PMOS diodes of
+  `pseudo_res` again, so no port changed.
+- Each unused plate goes to the hold node through an lv transmission gate of 1/0.3 um and
+  2/0.3 um (twice that for the fixed pair of sub-arrays 2 and 3). At slow_cold mid-rail it is
+  15.5 kOhm on. At l = 0.13 um the same widths gave 120 kOhm, because the short lv devices'
+  threshold is much higher.
+- The settle counter runs once after reset. A range change only moves `range_hi`, so R_B, R_G
+  and R_F stay out of it, and no settle window is needed.
+
+The off gates now see the output's swing instead of the whole output level, so the leakage from
+each output to vss that the note on the output common mode with the C_F plates held describes
+is gone as well.
+
+## Results
+The transistor row `range_change_offset` (`bench/range_change.sp`) holds the clock, starts in
+the high range with the input set from the measured AC gain for 250 mVrms differential output,
+changes to the low range at the tone's first peak (0.25 ms) and back at the peak six periods
+later. The offset is fitted with the tone over the one period that starts 5 ms after each
+change. Each run is `signoff sim signoff/preamp.toml range_change --corner CORNER --samples 0`,
+without mismatch samples. CPU time is that of the whole command.
+
+| Corner | High to low (mV) | Low to high (mV) | Tone after each (mV peak) | Row, at most 10 mV | CPU time |
+|---|---|---|---|---|---|
+| tt | -0.13 | 1.57 | 119.1, 351.0 | met, 1.57 | 85 s |
+| slow_cold | -0.08 | -0.99 | 118.9, 352.4 | met, 0.99 | 104 s |
+| fast_hot | -2.37 | 11.48 | 119.4, 352.0 | missed, 11.48 | 66 s |
+| slow_hot | -0.37 | -6.77 | 119.7, 336.4 | met, 6.77 | 59 s |
+| fast_cold | -0.14 | -0.15 | 118.9, 352.9 | met, 0.15 | 72 s |
+
+The same deck on the plates held at vss (commit bf40ceb's `cfb`, settle held by the keepers, so
+no settle window either) gave -4.84 and -11.16 mV at tt, -2.65 and -7.34 mV at fast_cold, and
+-29.95 and 29.19 mV at fast_hot.
+
+The miss at fast_hot is no charge left by the change. Fitted every 0.5 ms, the offset reads
+-0.11 mV in the period that starts 0.5 ms after the change to the high range and then climbs
+with a time constant of about 3 ms. A run that stays in the high range with the same tone and
+no change climbs alike, to 11.66 mV at 5.25 ms and 12.78 mV at 8.25 ms. With both R_F pairs
+replaced by linear 86 GOhm resistors (the small-signal R_F at fast_hot) that run stays between
+-0.9 and -1.2 mV. So it is R_F rectifying the high range's 177 mV of swing a side at 85 C,
+where the pseudo-resistor conducts far more at the tone's peaks than at rest. A loud tone in the
+high range leaves that offset at fast_hot whether or not the range changes. We have not
+changed R_F for it, because its size also sets `rf_shift`, the high-pass corners and the
+leakage rows at every corner.
+
+The output common mode at the operating point moved from -3.4 to +18.2 mV against vdd/2 at
+fast_hot, because the off gates no longer leak from the outputs to vss. It moved by under
+0.5 mV at tt and fast_cold.
+
+The first tt run took 12.6 CPU minutes for 12.25 ms. The held clock's pulse source still placed
+four breakpoints in every clock period, and the step restarted small after each. Replacing it
+in the deck by a pulse of one 2 s period at the same level cut the first 1.25 ms from 6329 to
+263 points and moved the offset by 13 uV. The same holds for every held-clock transient of the
+project (`thd` among them), which we have not changed.
+
+The real-number model keeps the charge on C_F and divides it by the C_F in use, which is what
+the circuit does now. `make model-switching MODEL_CORNERS=tt` gave offsets of at most 0.40 mV
+over the first period after `range_hi` moved and 5 ms later, at every one of the eight phases,
+in both directions and at both levels (document "Real-number model", section Range switching).
