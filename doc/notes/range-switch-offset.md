@@ -66,13 +66,55 @@ no change climbs alike, to 11.66 mV at 5.25 ms and 12.78 mV at 8.25 ms. With bot
 replaced by linear 86 GOhm resistors (the small-signal R_F at fast_hot) that run stays between
 -0.9 and -1.2 mV. So it is R_F rectifying the high range's 177 mV of swing a side at 85 C,
 where the pseudo-resistor conducts far more at the tone's peaks than at rest. A loud tone in the
-high range leaves that offset at fast_hot whether or not the range changes. We have not
-changed R_F for it, because its size also sets `rf_shift`, the high-pass corners and the
-leakage rows at every corner.
+high range leaves that offset at fast_hot whether or not the range changes.
+
+We tried one change of R_F on that run, in the deck's copy only: each side's pair split into two
+pairs in series, so that each sees half the swing. The offset then read 3.26 mV at 5.25 ms,
+but it was still climbing by 0.69 mV a millisecond with a time constant of some tens of
+milliseconds, so it only slowed the drift and its final level is not known. We kept R_F as it
+was, because its size also sets `rf_shift`, the high-pass corners and the leakage rows at every
+corner, and the row stays missed at fast_hot.
 
 The output common mode at the operating point moved from -3.4 to +18.2 mV against vdd/2 at
 fast_hot, because the off gates no longer leak from the outputs to vss. It moved by under
 0.5 mV at tt and fast_cold.
+
+## Other rows on the new array
+Each from `signoff sim signoff/preamp.toml BENCH --corner CORNER -j 1`, schematic of the analog
+blocks other than the input stage. "Before" is the same command on a copy of the project with
+commit bf40ceb's `cfb`, where we ran it.
+
+| Bench, corner | Figure | Now | Before |
+|---|---|---|---|
+| `gain`, tt | high, low range (dB) | 9.5825 to 9.5854, 0.1411 to 0.1434 | 9.581 to 9.584, 0.1409 to 0.1433 (CI run of a4f9180) |
+| `gain`, slow_cold | high, low range (dB) | 9.6385 to 9.6411, 0.1866 to 0.1888 | the same to the printed digits |
+| `noise`, tt | `noise` and `noise_typical` (uVrms) | 13.12 | 13.11 (CI run of a4f9180) |
+| `highpass`, tt | high, low range at -40, 27 and 85 C (Hz) | 0.00098, 0.0343, 1.61 and 0.00034, 0.0116, 0.552 | not run |
+| `leakage`, tt | `gate_offset` at -40 and 85 C (mV) | 3.65, 2.58 | not run |
+| `psrr`, tt, 3 samples | `psrr` (dB) | 53.10 to 57.43 | 53.86 to 59.04 |
+| `psrr`, fast_cold, 3 samples | `psrr` (dB) | 51.12 to 57.28 | 51.90 to 58.81 |
+| `psrr`, tt and fast_cold | `output_offset`, `tail_margin` (mV) | 0.84 to 3.36, 55.5 to 78.4 | 0.84 to 3.36, 55.6 to 78.1 |
+| `range_change`, slow_hot | output common mode against vdd/2 (mV) | -18.1 | -19.5 |
+| `thd`, fast_hot | `thd` (%) | 0.531 | 0.367 |
+| `thd`, slow_hot | `thd` (%) | 4.04, missed as before | 4.20 |
+
+The hold level sits within 1.7 mV of vdd/2 at every corner, while the input nodes rest between
+19.8 mV below it (slow_hot) and 49.3 mV above it (fast_cold), so a change moves the common mode
+by up to two thirds of that and the CMFB takes it back.
+
+The new devices shift the mismatch draws of the array's capacitors, so a sample of `psrr` is no
+like-for-like comparison. In the worst sample at fast_cold an ideal 1 nF from the hold node to
+ground took `psrr` from 51.12 to 51.39 dB, and 10 pF left it at 51.13 dB, so about a quarter
+of a dB comes from the hold level's supply ripple. `psrr` keeps 1.1 dB over its limit in these
+three samples. The twenty samples a corner of the sign-off were not run.
+
+`thd` at fast_hot rose from 0.367 to 0.531 % against its limit of 1 %, and the output common
+mode there moved from -3.4 to +18.2 mV against vdd/2. The off gates' leakage to vss that the
+split NMOS tail was sized against is gone, so that split now leaves the common mode high at
+fast_hot. With 128 nA drawn from each output to ground in a copy of the fast_hot deck, `thd`
+read 0.432 %, so the common mode explains about two thirds of the rise, and we have not found
+the rest. The CMFB and the tail split belong to the amplifier's own cells, which we did not
+change.
 
 The first tt run took 12.6 CPU minutes for 12.25 ms. The held clock's pulse source still placed
 four breakpoints in every clock period, and the step restarted small after each. Replacing it
