@@ -1,5 +1,5 @@
 CONFIG := signoff/preamp.toml
-BENCHES := supply gain noise thd highpass psrr cmfb_loop diff_loop cmfb_sweep leakage ripple system startup
+BENCHES := supply gain noise thd highpass psrr cmfb_loop diff_loop cmfb_sweep leakage ripple range_change system startup
 PYTHON ?= python3
 
 .PHONY: all views layout picture typical check signoff test pending clean logic flow

@@ -93,6 +93,9 @@ commit bf40ceb's `cfb`, where we ran it.
 | `leakage`, tt | `gate_offset` at -40 and 85 C (mV) | 3.65, 2.58 | not run |
 | `psrr`, tt, 3 samples | `psrr` (dB) | 53.10 to 57.43 | 53.86 to 59.04 |
 | `psrr`, fast_cold, 3 samples | `psrr` (dB) | 51.12 to 57.28 | 51.90 to 58.81 |
+| `psrr`, fast_hot, 3 samples | `psrr` (dB) | 51.91 to 57.69 | not run |
+| `diff_loop`, slow_cold | `loop_phase_margin`, both ranges (deg) | 88.7 to 90.7 | not run |
+| `gain`, tt, fault `cfb_subarray_bypass` | high, low range (dB) | 7.01, 1.14, both missed as planted | not run |
 | `psrr`, tt and fast_cold | `output_offset`, `tail_margin` (mV) | 0.84 to 3.36, 55.5 to 78.4 | 0.84 to 3.36, 55.6 to 78.1 |
 | `range_change`, slow_hot | output common mode against vdd/2 (mV) | -18.1 | -19.5 |
 | `thd`, fast_hot | `thd` (%) | 0.531 | 0.367 |
