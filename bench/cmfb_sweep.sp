@@ -2,17 +2,17 @@ cmfb_sweep: common-mode sense error of the CMFB amplifier with +/-0.25 V differe
 .param vdd=1.2 vmic=3.3 swing=0 shift=0
 
 vdd_source vdd 0 {vdd}
-* Tail bias as the input stage makes it: an 8/13 um copy of the 1 uA bias into four 0.2/2 um
+* Tail bias as the input stage makes it: an 8/20 um copy of the 1 uA bias into two 1/8 um
 * fingers.
 ibias_source ibias 0 1u
 xbias ibias ibias vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xbias_copy vbn ibias vdd vdd sg13_lv_pmos w=8u l=13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xbias_diode vbn vbn 0 0 sg13_lv_nmos w=0.8u l=2u ng=4 as=0.212p ad=0.152p ps=3.32u pd=2.32u
+xbias_copy vbn ibias vdd vdd sg13_lv_pmos w=8u l=20u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xbias_diode vbn vbn 0 0 sg13_lv_nmos w=2u l=8u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 voutp outp 0 {vdd/2+shift+swing}
 voutn outn 0 {vdd/2+shift-swing}
 xcmfb vdd 0 outp outn vbn vcmfb cmfb
-* Main-amplifier tail device that the line drives, as the load of the diode.
-xtail tail vcmfb 0 0 sg13_lv_nmos w=7u l=2u ng=2 as=1.54p ad=1.54p ps=9.88u pd=9.88u
+* NMOS tail of the input stage, which the line drives.
+xtail tail vcmfb 0 0 sg13_lv_nmos w=24u l=2u ng=6 as=5.28p ad=5.28p ps=32.64u pd=32.64u
 vtail tail 0 {vdd/2}
 
 .control

@@ -405,8 +405,7 @@ proc well_array {model x y pairs isolated} {
 # MAIN STAGE
 
 row_begin tails 0 0 3
-mos xtail_n sg13_lv_nmos 4 2 4 tn vbn vss vss
-mos xtail_c sg13_lv_nmos 3.5 2 2 tn vcmfb vss vss
+mos xtail_n sg13_lv_nmos 4 2 6 tn vcmfb vss vss
 mos xcn_n sg13_lv_nmos 5 0.5 2 outn vbcn kn_n vss
 mos xcn_p sg13_lv_nmos 5 0.5 2 outp vbcn kn_p vss
 set y [row_end]
@@ -466,9 +465,8 @@ row_begin bias $xright $y 5
 mos xbias sg13_lv_pmos 8 2 1 ibias ibias vdd vdd
 mos xbn_src sg13_lv_pmos 8 2 1 vbn ibias vdd vdd
 mos xbn sg13_lv_nmos 4 2 1 vbn vbn vss vss
-mos xbc_src sg13_lv_pmos 8 13 1 vbn_cmfb ibias vdd vdd
-# four single fingers, since the padded contacts of a narrow finger leave no room between gates
-for {set k 0} {$k < 4} {incr k} {mos xbc_$k sg13_lv_nmos 0.2 2 1 vbn_cmfb vbn_cmfb vss vss}
+mos xbc_src sg13_lv_pmos 8 20 1 vbn_cmfb ibias vdd vdd
+mos xbc sg13_lv_nmos 1 8 2 vbn_cmfb vbn_cmfb vss vss
 mos xsmall_src sg13_lv_pmos 8 20 1 small ibias vdd vdd
 mos xsmall sg13_lv_nmos 1 16 2 small small vss vss
 mos xfcn_src sg13_lv_pmos 0.8 2 1 vbcn ibias vdd vdd

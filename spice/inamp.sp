@@ -53,12 +53,12 @@ xcp_n outn vbcp kp_n vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12
 xcp_p outp vbcp kp_p vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * TAILS
-* The NMOS tail is 4 uA fixed plus about 1.75 uA set by the CMFB amplifier. At fast_hot the
-* off n-channel halves of the C_F transmission gates take 0.13 uA from each output, so the CMFB
-* share must reach below its nominal value as well as above it.
+* The CMFB amplifier drives the whole NMOS tail, so the current that it must supply is the PMOS
+* tail's six copies of ibias, and its balance current is a copy of the same ibias through unit
+* devices. With 4 uA fixed on vbn and 1.75 uA from the amplifier, the amplifier had to make up the
+* difference of two mirrors, and at fast_cold it ran fully steered.
 xtail_p tp ibias vdd vdd sg13_lv_pmos w=48u l=2u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
-xtail_n tn vbn vss vss sg13_lv_nmos w=16u l=2u ng=4 as=3.52p ad=3.52p ps=21.76u pd=21.76u
-xtail_c tn vcmfb vss vss sg13_lv_nmos w=7u l=2u ng=2 as=1.54p ad=1.54p ps=9.88u pd=9.88u ; 14 times the CMFB diode, output common mode within 15 mV of vcm at the three corners
+xtail_n tn vcmfb vss vss sg13_lv_nmos w=24u l=2u ng=6 as=5.28p ad=5.28p ps=32.64u pd=32.64u ; 4 um fingers, each 8 series fingers of the CMFB diode, 48 times its current
 
 * BIAS CHAIN
 xbias ibias ibias vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -66,11 +66,10 @@ xbn_src vbn ibias vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=
 xbn vbn vbn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * CMFB TAIL BIAS
-* The CMFB amplifier's 0.25 um tails and 0.5 um mirror diode sit in weak inversion, where
-* narrow channels shift the threshold with temperature. A diode of 0.2 um fingers makes the
-* balance current of that amplifier follow what the main tails leave to it at every corner.
-xbc_src vbn_cmfb ibias vdd vdd sg13_lv_pmos w=8u l=13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xbc vbn_cmfb vbn_cmfb vss vss sg13_lv_nmos w=0.8u l=2u ng=4 as=0.212p ad=0.152p ps=3.32u pd=2.32u ; 0.2 um fingers, see above
+* The amplifier's tails are single fingers of this diode, so their sum follows ibias at every
+* corner. Narrow tails against a wider diode were off by up to a factor of 2 in weak inversion.
+xbc_src vbn_cmfb ibias vdd vdd sg13_lv_pmos w=8u l=20u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 0.1 uA, as xsmall_src
+xbc vbn_cmfb vbn_cmfb vss vss sg13_lv_nmos w=2u l=8u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; two tail units of the amplifier
 
 * BIAS LINE DECOUPLING
 * Each path swap kicks the tail and cascode nodes, and through the tails' overlap capacitance
