@@ -54,11 +54,11 @@ xcp_p outp vbcp kp_p vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12
 
 * TAILS
 * The CMFB amplifier drives the whole NMOS tail, so the current that it must supply is the PMOS
-* tail's six copies of ibias, and its balance current is a copy of the same ibias through unit
-* devices. With 4 uA fixed on vbn and 1.75 uA from the amplifier, the amplifier had to make up the
-* difference of two mirrors, and at fast_cold it ran fully steered.
+* tail's six copies of ibias, and its own tail current is a copy of the same ibias through unit
+* devices. With 4 uA fixed on vbn it had to make up the difference of two mirrors through
+* unlike weak-inversion ratios, and at fast_cold it ran fully steered.
 xtail_p tp ibias vdd vdd sg13_lv_pmos w=48u l=2u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
-xtail_n tn vcmfb vss vss sg13_lv_nmos w=24u l=2u ng=6 as=5.28p ad=5.28p ps=32.64u pd=32.64u ; 4 um fingers, each 8 series fingers of the CMFB diode, 48 times its current
+xtail_n tn vcmfb vss vss sg13_lv_nmos w=24u l=2u ng=6 as=5.28p ad=5.28p ps=32.64u pd=32.64u ; against the CMFB diode of eight such fingers in series, 48 times its current
 
 * BIAS CHAIN
 xbias ibias ibias vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
