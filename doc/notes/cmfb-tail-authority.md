@@ -47,3 +47,34 @@ Before the change `cmfb_loop` gave 91.9 deg at fast_cold with a crossover of 0.2
 The 8/16 um copy gave the amplifier about 290 nA against the 224 nA that centres it, because the
 series diode needs about 52 times less current than the tail rather than 48, and the 8/16 um
 copy runs 16 % above its length ratio.
+
+## Results
+Runs of commit 544e634 (`signoff sim`, drawn input stage, one run folder each).
+
+| Corner | Samples | `psrr` | `output_offset` | `tail_margin` | `cmfb_balance` |
+|---|---|---|---|---|---|
+| tt | 5 | 52.95 to 60.09 dB | 0.61 to 3.59 mV | 68.7 to 78.0 mV | 0.469 to 0.494 |
+| slow_cold | 20 | 52.47 to 72.68 dB | 0.08 to 8.77 mV | 44.97 to 67.3 mV | 0.502 to 0.567 |
+| fast_hot | 5 | 51.13 to 66.19 dB | 1.06 to 3.21 mV | 81.8 to 90.3 mV | 0.409 to 0.427 |
+| slow_hot | 5 | 53.32 to 70.54 dB | 0.01 to 2.71 mV | 79.0 to 88.2 mV | 0.480 to 0.500 |
+| fast_cold | 20 | 51.50 to 77.30 dB | 0.00 to 7.98 mV | 48.26 to 67.0 mV | 0.434 to 0.490 |
+
+| Bench | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| `cmfb_loop`, phase margin | 88.5 deg | 91.2 deg | 84.5 deg | 92.2 deg | 81.5 deg |
+| `cmfb_sweep`, sensed error | 6.22 mV | 6.73 mV | 5.82 mV | 6.54 mV | 5.28 mV |
+
+The NMOS and PMOS tail currents that the reader sums from the fingers agree to within 1 nA at
+the cold corners. At fast_hot the NMOS tail carries 0.26 uA less, which the off n-channel halves
+of the C_F transmission gates take from the outputs, and the amplifier covers it below its middle.
+
+At tt the amplifier's tails carry 229 nA and its mirror 111 nA, 1/17.6 of the 6 uA tail, and
+`xbc` about 115 nA. Beside the figures above, at tt: `gain` 9.580 to 9.583 dB high and 0.141 to
+0.143 dB low, `thd` 0.344 %, `noise` 13.11 uVrms, `supply` 14.01 uA, `bias_loop` 73.0 deg,
+`diff_loop` 89.3 deg. `thd` at slow_hot reads 2.02 %, against 4.20 % before.
+
+## Open
+`tail_margin` misses in one sample at each cold corner (sample 11 both times), from the PMOS tail:
+`tp` sits 150 mV below vdd at fast_cold against a saturation voltage of 101 to 102 mV in each
+of the six fingers. The PMOS tail node follows the PMOS gate-level servo and its target, not the
+common-mode loop, and the other PMOS samples spread from 53 to 67 mV at fast_cold.
