@@ -78,3 +78,11 @@ At tt the amplifier's tails carry 229 nA and its mirror 111 nA, 1/17.6 of the 6 
 `tp` sits 150 mV below vdd at fast_cold against a saturation voltage of 101 to 102 mV in each
 of the six fingers. The PMOS tail node follows the PMOS gate-level servo and its target, not the
 common-mode loop, and the other PMOS samples spread from 53 to 67 mV at fast_cold.
+
+To see whether the change moved the PMOS tail, we ran the new reader on the design before the
+change (commit bf40ceb, slow_cold, 20 samples). Its PMOS margin spread from 52.4 to 73.8 mV (mean
+60.1 mV, standard deviation 4.7 mV) against 45.0 to 67.3 mV now (mean 58.6 mV, 5.9 mV). The
+samples do not hold the same draws, since the changed netlists order their devices differently,
+and the means lie within the sampling error of each other. The same run put the old amplifier's
+share between 0.29 and 0.72 (standard deviation 0.097) at slow_cold, against 0.50 to 0.57
+(0.018) now.
