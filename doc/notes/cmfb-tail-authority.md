@@ -49,7 +49,7 @@ series diode needs about 52 times less current than the tail rather than 48, and
 copy runs 16 % above its length ratio.
 
 ## Results
-Runs of commit 544e634 (`signoff sim`, drawn input stage, one run folder each).
+Runs of commit 47662ba (`signoff sim`, drawn input stage, one run folder each). The commits after it change comments and notes only.
 
 | Corner | Samples | `psrr` | `output_offset` | `tail_margin` | `cmfb_balance` |
 |---|---|---|---|---|---|
