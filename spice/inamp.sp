@@ -68,7 +68,7 @@ xbn vbn vbn vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * CMFB TAIL BIAS
 * The amplifier's tails are single fingers of this diode, so their sum follows ibias at every
 * corner. Narrow tails against a wider diode were off by up to a factor of 2 in weak inversion.
-xbc_src vbn_cmfb ibias vdd vdd sg13_lv_pmos w=8u l=20u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 0.1 uA, as xsmall_src
+xbc_src vbn_cmfb ibias vdd vdd sg13_lv_pmos w=8u l=20u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; about 115 nA, which centres the amplifier (8/16 um left it steered to 0.34 to 0.43)
 xbc vbn_cmfb vbn_cmfb vss vss sg13_lv_nmos w=2u l=8u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; two tail units of the amplifier
 
 * BIAS LINE DECOUPLING
