@@ -59,6 +59,14 @@ Runs of commit 47662ba (`signoff sim`, drawn input stage, one run folder each). 
 | slow_hot | 5 | 53.32 to 70.54 dB | 0.01 to 2.71 mV | 79.0 to 88.2 mV | 0.480 to 0.500 |
 | fast_cold | 20 | 51.50 to 77.30 dB | 0.00 to 7.98 mV | 48.26 to 67.0 mV | 0.434 to 0.490 |
 
+The same rows with 20 samples at the other three corners:
+
+| Corner | `psrr` | `output_offset` | `tail_margin` | `cmfb_balance` |
+|---|---|---|---|---|
+| tt | 52.95 to 67.79 dB | 0.28 to 7.56 mV | 64.0 to 82.4 mV | 0.451 to 0.499 |
+| fast_hot | 51.13 to 80.25 dB | 0.01 to 6.48 mV | 78.4 to 93.2 mV | 0.396 to 0.431 |
+| slow_hot | 51.70 to 70.54 dB | 0.01 to 7.27 mV | 74.9 to 92.8 mV | 0.463 to 0.506 |
+
 | Bench | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
 | `cmfb_loop`, phase margin | 88.5 deg | 91.2 deg | 84.5 deg | 92.2 deg | 81.5 deg |
