@@ -14,7 +14,12 @@ cbias_out ibias 0 1p
 
 * LOGIC INPUTS, 1 KOHM SOURCE, 5 NS EDGES
 * clock_low and clock_high both 0 hold path L, both 1 hold path R, 0 and 1 run the 140 kHz clock.
-vclock clock_drive 0 pulse({clock_low*vdd} {clock_high*vdd} 3.5714u 5n 5n 3.5664u 7.1429u)
+* A held clock gets a period of 2 s, because the pulse source puts its breakpoints into every
+* period even at one level, and the step restarts small at each of them. thd at tt took 218 s
+* with the 140 kHz period and 51 s with this one, and read 0.4496 against 0.4517 %.
+.param clock_width={clock_low == clock_high ? 1 : 3.5664u}
+.param clock_period={clock_low == clock_high ? 2 : 7.1429u}
+vclock clock_drive 0 pulse({clock_low*vdd} {clock_high*vdd} 3.5714u 5n 5n {clock_width} {clock_period})
 rclock clock_drive clk 1k
 vreset reset_drive 0 {vdd}
 rreset reset_drive rst_n 1k

@@ -32,12 +32,6 @@ reset
 alter @vrange[pwl] = [ 0 $vdd_v 0.25m $vdd_v 0.25005m 0 6.25m 0 6.25005m $vdd_v ]
 alter @vkeep_range[pwl] = [ 0 $vdd_v 0.25m $vdd_v 0.25005m 0 6.25m 0 6.25005m $vdd_v ]
 
-* HELD CLOCK WITHOUT BREAKPOINTS
-* The held clock's pulse source still puts four breakpoints into every clock period, and the
-* step restarts small at each, which took 6329 points for the first 1.25 ms at tt. A pulse of
-* one 2 s period holds the same level with none, in 263 points (offset within 13 uV).
-alter @vclock[pulse] = [ 0 0 1 5n 5n 1 2 ]
-
 * A 10 us step is ample for an offset over whole periods.
 save outp outn xdut.range_hi
 tran 10u 12.25m 0 10u
