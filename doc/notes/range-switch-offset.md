@@ -79,6 +79,56 @@ The output common mode at the operating point moved from -3.4 to +18.2 mV agains
 fast_hot, because the off gates no longer leak from the outputs to vss. It moved by under
 0.5 mV at tt and fast_cold.
 
+## Attempts on R_F at fast_hot
+Since the held clock lost its breakpoints (commit 8293479), the same deck reads -2.41 mV high to
+low and -17.97 mV low to high at fast_hot, and the output common mode at the operating point sits
+14.4 mV below vdd/2. Fitted from 6.25 ms, the offset goes -9.34, -14.26 and -17.11 mV over the next
+three two-millisecond steps. Every attempt below is one run of the `range_change` deck at
+fast_hot without mismatch samples, on a copy of the project with only the named change. Each run
+took 1.3 to 1.5 CPU minutes.
+
+With the tone on `micp` alone, the input nodes carry a common-mode swing of 40 mV peak to peak,
+while the outputs swing differentially. A side's R_F therefore sees the differential swing plus
+or minus that common-mode part, and any term of R_F's current that is even in its voltage, or
+that the common-mode swing modulates, leaves a DC current of opposite sign on the two sides.
+
+| Change to R_F | High to low (mV) | Low to high (mV) |
+|---|---|---|
+| none | -2.41 | -17.97 |
+| reverse devices' well on an ideal copy of the output common mode | -4.62 | -24.89 |
+| reverse devices' well on two hv NMOS of 0.3/100 um from the outputs, gates on vmic | -4.90 | -28.61 |
+| reverse devices' well on an ideal copy of the input nodes' common mode (not buildable) | -2.16 | -13.29 |
+| the same, and the R_F settle switches removed | -2.47 | -14.09 |
+| the same, and no node shunt (gshunt) in the transient | -2.19 | -16.27 |
+| no node shunt in the transient | -2.45 | -22.57 |
+| every R_F device 3 um long | -3.90 | -21.23 |
+| every R_F device 10 um long | -1.32 | -12.29 |
+| two pairs in series a side, the inner forward device's well on the middle node | -0.54 | -3.11 |
+| two pairs in series a side, the inner forward device's well on `quiet` | -0.40 | -2.69 |
+
+So the well that the reverse devices share on `quiet` explains about a quarter of the drift,
+because the input nodes' common-mode swing modulates the reverse device's current through its
+body. A well that follows the outputs' common mode is worse, and one that follows the input
+nodes' common mode exactly still leaves 13 mV. The settle switches and the simulator's node
+shunt are not the cause. A longer channel only slows the drift.
+
+The series split holds each device to half the swing. Run for 30 ms with no range change, it
+settles at -5.0 mV after about 25 ms (fitted from 0.25, 10.25, 20.25 and 28.25 ms: -1.64, -3.87,
+-4.90 and -5.00 mV), so it meets the row with margin at fast_hot. Its inner forward device has
+its well on the middle node, which is a teraohm node. That well's junction to the substrate is in
+no model, and it would draw about 2 pA at 85 C from that node, which is the reason the reverse
+device's well is not on the input node either. With that well on `quiet` as well, no well sits
+on a teraohm node, and the row read 2.69 mV. Fitted from 6.25, 8.25 and 10.25 ms, that run gives -2.03, -2.19 and
+-2.53 mV, so it still climbs by about 0.17 mV a millisecond at the end of the record, and its
+final level has not been run. That split is the candidate for the next change of R_F. Both
+halves in series double R_F's small-signal resistance, which should about halve the high-pass
+corners and will move `rf_shift` and `gate_offset`, so those rows and the other four corners
+must be run on it first.
+
+We have not run the other corners, `rf_swing`, `highpass`, `leakage`, the loops, `noise` or
+`thd` on any of these attempts, so R_F is left as it was and `range_change_offset` stays missed
+at fast_hot.
+
 ## Other rows on the new array
 Each from `signoff sim signoff/preamp.toml BENCH --corner CORNER -j 1`, schematic of the analog
 blocks other than the input stage. "Before" is the same command on a copy of the project with
