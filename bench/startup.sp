@@ -1,4 +1,4 @@
-startup: from the supply and microphone bias ramps to a settled output, then a 20 kHz tone after the settle release, clock running, 0.3 ms
+startup: from the supply and microphone bias ramps to a settled output, then a 20 kHz tone after the settle release, clock running, 0.25 ms
 .param vdd=1.2 vmic=3.3
 * Gear with 400 ps steps forced around every clock edge passes the kit's cells' edges;
 * trapezoidal steps with a loose trtol skipped the delay line. At reltol=1e-3 mismatch sample 2
@@ -40,8 +40,9 @@ rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 
 * MICROPHONE, DUMMY AND LOAD
-* The tone starts at 200 us, 54 us after the settle release, and runs two periods.
-vsig sig 0 dc 0 sin(0 10m 20k 200u)
+* The tone starts at 160 us, 14 us after the settle release, and runs 1.8 periods. It started
+* at 200 us and ran two periods until the five corners made the record's length count in CI.
+vsig sig 0 dc 0 sin(0 10m 20k 160u)
 cmic sig micp 2p
 cdummy micn 0 2p
 xdut vdd 0 vmic micp micn outp outn ibias clk rst_n range trim2 trim1 trim0 preamp
@@ -50,7 +51,7 @@ cload_n outn 0 2p
 
 .control
 save outp outn vmic xdut.xcore.xres.settle_hv xdut.xcore.xres.settle_hv_b
-tran 100n 0.3m 0 100n
+tran 100n 0.25m 0 100n
 let vdiff = v(outp)-v(outn)
 let vcm = (v(outp)+v(outn))/2
 set wr_singlescale
@@ -62,9 +63,9 @@ wrdata tone_wave.txt vdiff
 * A level shifter that never flips leaves settle_hv at vmic and the tone at -40 dB or less.
 meas tran release_time when v(xdut.xcore.xres.settle_hv)=1.65 fall=last
 let release_us = 1e6*release_time
-meas tran settle_hv_end avg v(xdut.xcore.xres.settle_hv) from=0.19m to=0.2m
-meas tran settle_hv_b_end avg v(xdut.xcore.xres.settle_hv_b) from=0.19m to=0.2m
-meas tran vmic_end avg v(vmic) from=0.19m to=0.2m
+meas tran settle_hv_end avg v(xdut.xcore.xres.settle_hv) from=0.15m to=0.16m
+meas tran settle_hv_b_end avg v(xdut.xcore.xres.settle_hv_b) from=0.15m to=0.16m
+meas tran vmic_end avg v(vmic) from=0.15m to=0.16m
 print release_us settle_hv_end settle_hv_b_end
 if settle_hv_end > 0.3 | settle_hv_b_end < vmic_end - 0.3
   echo "Error: the vmic-level settle node did not leave its settle level"

@@ -6,9 +6,10 @@ hunted one kind of failure (ordinary operation, limits and mode changes, budgets
 reading of the plan added two cases on the parked devices and the level shifters. We keep the
 findings here with the fix that the design carries and the run that covers each one. Rows
 14 and below come from a review of the first whole circuit, read from its netlists, benches and
-the waveforms of a whole CI run, and rows 27 to 29 from the corner runs of the tracking gate
-bias and the drawn stage. The figures of each covering run stand in the README's results
-table, which names the run that made them.
+the waveforms of a whole CI run, rows 27 to 29 from the corner runs of the tracking gate
+bias and the drawn stage, and rows 32 to 37 from a review of the drawn stage, the model and
+the flow that added the corners slow_hot and fast_cold. The figures of each covering run stand
+in the README's results table, which names the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -243,6 +244,57 @@ table, which names the run that made them.
      - Row ``range_change_offset`` (``range_change``, offset 5 ms after a change at the tone's
        peak, both directions, at most 10 mV) at every corner, ``make model-switching`` outside
        CI, and the ``logic`` bench for the count that no longer restarts.
+
+   * - 32
+     - THD at ss, 1.08 V and 85 C read 4.20 %. The window between the cascode sources was about
+       0.30 V where each output swings 0.354 V peak to peak, so the fundamental compressed to
+       234 mVrms. No sign-off corner put the low supply with heat.
+     - serious
+     - The locked corner slow_hot. The NMOS tail target flattened over temperature, vcm and the
+       quiet and hold levels lifted above vdd/2, and the whole NMOS tail under the CMFB
+       amplifier, whose output common mode no longer sags under the tone
+       (``stack-headroom-slow-hot.md``, ``cmfb-tail-authority.md``).
+     - Row ``thd`` at slow_hot, and the ``make crossings`` table at the other low-supply ends.
+   * - 33
+     - At ff, 1.32 V and -40 C one mismatch sample put both outputs at 1.19 V with the CMFB
+       amplifier fully steered (supply rejection 35.4 dB). The amplifier trimmed 1.75 uA beside
+       a fixed 4 uA from another reference, and was already about 90 % steered without mismatch.
+     - serious
+     - The CMFB amplifier drives the whole NMOS tail, whose current is the PMOS tail's six copies
+       of ``ibias``, through unit-matched mirrors, with 0.2 pF of feedforward from each output
+       to the tail gate (``cmfb-tail-authority.md``).
+     - Rows ``cmfb_balance`` (share of the amplifier's tail current in its output mirror, 0.25
+       to 0.75) and ``psrr`` over 20 samples at all five corners; ``cmfb_phase_margin``.
+   * - 34
+     - ``bias_startup`` judged each tail against its own level at 300 us, so a servo stuck at a
+       rail passed, and the settle release counts 16 periods without waiting for ``vmic`` or
+       the gate bias.
+     - serious
+     - ``bias_startup`` also requires each tail node within 10 mV of the target that its servo
+       holds. The release that waits for the bias is not built, nor the start-up row with a
+       ``vmic`` ramp ten times slower (both in the pending list).
+     - Row ``bias_startup`` at every corner.
+   * - 35
+     - ``tail_margin`` read copies of the tails placed in the bench, each with its own mismatch
+       draw, whose currents could not all be the series current.
+     - serious
+     - The ``psrr`` command finds the tail fingers and the CMFB loads in the simulated netlist by
+       their nets and reads each finger's own operating point; the two tails' summed currents
+       agree within 1 nA at the cold corners.
+     - Row ``tail_margin`` over 20 samples at all five corners.
+   * - 36
+     - Every AC row is judged at an operating point that the fixture picks, and only
+       ``startup`` reaches its state from the ramps. The end-stop state of row 33 might be
+       reachable from power-up.
+     - serious
+     - ``startup_mismatch`` runs two mismatch samples at fast_cold beside the two at tt.
+     - Row ``startup_mismatch``.
+   * - 37
+     - The crossing table and its pending rows were from an older commit.
+     - minor
+     - ``make crossings`` is run again on the head that lands, with ss at 1.32 V and 85 C and ff
+       at 1.08 V and -40 C in place of the two crossings that are sign-off corners now.
+     - ``doc/crossings.md`` and its rows in the pending list.
 
 Parked devices and flat band
 ----------------------------
