@@ -22,7 +22,7 @@ its well 0.90 V above its gate, 1.66 V at tt, which lies above vdd, and only vmi
 
 ## Attempts
 
-Every run below is the supply deck at tt on the schematic (`--schematic`, no mismatch samples),
+Every run in the table is the supply deck at tt on the schematic (`--schematic`, no mismatch samples),
 with the netlist changes kept in a scratch copy outside the project. The deck was run once
 under a bench name of its own, and it printed the gate levels beside the row's figure. The
 product netlists are unchanged.
@@ -91,17 +91,19 @@ PMOS devices of 8/0.45 um.
 ### 1 and 3 together
 
 With the NMOS wells at vmic and the PMOS park rail at -0.7 V (junctions as capacitors), the row
-reads +11.3 mV at tt. The same netlist at slow_cold stopped with "timestep too small" at 32.3 us
-(node `ibias`). Its operating point, with path R parked, put the
-shared PMOS gate at 0.167 V and the parked wells at -0.70 V, so the parked PMOS sat at +0.867 V
-gate to bulk, 203 mV short of flat band, and a rail that reached it at slow_cold would have to
-sit near -0.9 V.
+reads +11.3 mV at tt. At slow_cold the same netlist stopped with "timestep too small" at 32.3 us
+(node `ibias`) at reltol 1e-4 and ran to the end at 5e-5. There the row reads -205.8 mV, with
+the NMOS at -2.462 V and the PMOS at +0.864 V, because the shared PMOS gate sits at 0.164 V.
+Supply current was 16.24 uA and vmic current 1.69 uA. A rail that reached flat band at
+slow_cold would have to sit near -0.9 V.
 
 ## Conclusion
 
 The row is out of reach with the input stage as it stands. The PMOS needs its parked well at
-least 0.69 V below vss at tt. That is an n-well on the p-substrate, whose junction then carries
-more forward current than the amplifier draws (attempt 3), and the PMOS park switches' own
+least 0.69 V below vss at tt and about 0.9 V below at slow_cold. That is an n-well on the
+p-substrate, whose junction already carries more forward current than the amplifier draws at
+0.68 V and 27 C (attempt 3), so the row is met at tt only in a netlist that leaves that current
+out (1 and 3 together), and the PMOS park switches' own
 diffusions face the substrate the same way unless they sit in isolated p-wells. Raising the
 parked gate instead means breaking the shared gate node, which turns the gate's capacitance
 into a switched resistor on a teraohm node (attempt 2). The NMOS half is within reach from
