@@ -67,7 +67,7 @@ if max(abs(tail_n_error_mv), abs(tail_p_error_mv)) < 10
   meas tran target_settled when target_error=10m cross=last
   let bias_settle_us = 1e6*max(own_settled, target_settled)
 else
-  echo "Error: a tail node ends outside 10 mV of its target"
+  echo "A tail node ends outside 10 mV of its target"
 end
 let output_cm_end = (v(outp)+v(outn))/2
 meas tran output_cm_v find output_cm_end at=300u

@@ -55,43 +55,43 @@ xcf_p1_fix inp outn cap_cmim w=16.88u l=16.88u ; 0.43 pF fixed part
 xcf_p1_t0a inp plate_p1_t0 cap_cmim w=3.36u l=3.36u ; 17.5 fF unit, trim steps 1:2:4
 xtg_p1_t0_n plate_p1_t0 trim0_buf outn vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 11 kOhm worst on, at slow_cold mid-rail
 xtg_p1_t0_p plate_p1_t0 trim0_b outn vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xhold_p1_t0_n plate_p1_t0 trim0_b hold vss sg13_lv_nmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; about 5 kOhm on at slow_cold mid-rail, 120 kOhm at l=0.13u, and a third of this width added 0.01 uVrms of noise at tt
-xhold_p1_t0_p plate_p1_t0 trim0_buf hold vdd sg13_lv_pmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xhold_p1_t0_n plate_p1_t0 trim0_b hold vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 8 kOhm on at slow_cold mid-rail, 120 kOhm at l=0.13u. Half this width added 0.008 uVrms of noise at tt, and 1.5 times it lost the operating point at slow_hot
+xhold_p1_t0_p plate_p1_t0 trim0_buf hold vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcf_p1_t1a inp plate_p1_t1 cap_cmim w=3.36u l=3.36u
 xcf_p1_t1b inp plate_p1_t1 cap_cmim w=3.36u l=3.36u
 xtg_p1_t1_n plate_p1_t1 trim1_buf outn vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtg_p1_t1_p plate_p1_t1 trim1_b outn vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xhold_p1_t1_n plate_p1_t1 trim1_b hold vss sg13_lv_nmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xhold_p1_t1_p plate_p1_t1 trim1_buf hold vdd sg13_lv_pmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xhold_p1_t1_n plate_p1_t1 trim1_b hold vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhold_p1_t1_p plate_p1_t1 trim1_buf hold vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcf_p1_t2a inp plate_p1_t2 cap_cmim w=3.36u l=3.36u
 xcf_p1_t2b inp plate_p1_t2 cap_cmim w=3.36u l=3.36u
 xcf_p1_t2c inp plate_p1_t2 cap_cmim w=3.36u l=3.36u
 xcf_p1_t2d inp plate_p1_t2 cap_cmim w=3.36u l=3.36u
 xtg_p1_t2_n plate_p1_t2 trim2_buf outn vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtg_p1_t2_p plate_p1_t2 trim2_b outn vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xhold_p1_t2_n plate_p1_t2 trim2_b hold vss sg13_lv_nmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xhold_p1_t2_p plate_p1_t2 trim2_buf hold vdd sg13_lv_pmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xhold_p1_t2_n plate_p1_t2 trim2_b hold vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhold_p1_t2_p plate_p1_t2 trim2_buf hold vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * sub-arrays 2 and 3, one switch set for each pair of like capacitors
 xcf_p2_fix inp plate_p23_fix cap_cmim w=16.88u l=16.88u
 xcf_p3_fix inp plate_p23_fix cap_cmim w=16.88u l=16.88u
 xtg_p23_fix_n plate_p23_fix low outn vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xtg_p23_fix_p plate_p23_fix low_b outn vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xhold_p23_fix_n plate_p23_fix low_b hold vss sg13_lv_nmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; twice the unit's width for the 0.86 pF pair
-xhold_p23_fix_p plate_p23_fix low hold vdd sg13_lv_pmos w=12u l=0.3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xhold_p23_fix_n plate_p23_fix low_b hold vss sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the unit's width for the 0.86 pF pair
+xhold_p23_fix_p plate_p23_fix low hold vdd sg13_lv_pmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xcf_p2_t0a inp plate_p23_t0 cap_cmim w=3.36u l=3.36u
 xcf_p3_t0a inp plate_p23_t0 cap_cmim w=3.36u l=3.36u
 xtg_p23_t0_n plate_p23_t0 low_trim0 outn vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtg_p23_t0_p plate_p23_t0 low_trim0_b outn vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xhold_p23_t0_n plate_p23_t0 low_trim0_b hold vss sg13_lv_nmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xhold_p23_t0_p plate_p23_t0 low_trim0 hold vdd sg13_lv_pmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xhold_p23_t0_n plate_p23_t0 low_trim0_b hold vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhold_p23_t0_p plate_p23_t0 low_trim0 hold vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcf_p2_t1a inp plate_p23_t1 cap_cmim w=3.36u l=3.36u
 xcf_p2_t1b inp plate_p23_t1 cap_cmim w=3.36u l=3.36u
 xcf_p3_t1a inp plate_p23_t1 cap_cmim w=3.36u l=3.36u
 xcf_p3_t1b inp plate_p23_t1 cap_cmim w=3.36u l=3.36u
 xtg_p23_t1_n plate_p23_t1 low_trim1 outn vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtg_p23_t1_p plate_p23_t1 low_trim1_b outn vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xhold_p23_t1_n plate_p23_t1 low_trim1_b hold vss sg13_lv_nmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xhold_p23_t1_p plate_p23_t1 low_trim1 hold vdd sg13_lv_pmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xhold_p23_t1_n plate_p23_t1 low_trim1_b hold vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhold_p23_t1_p plate_p23_t1 low_trim1 hold vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcf_p2_t2a inp plate_p23_t2 cap_cmim w=3.36u l=3.36u
 xcf_p2_t2b inp plate_p23_t2 cap_cmim w=3.36u l=3.36u
 xcf_p2_t2c inp plate_p23_t2 cap_cmim w=3.36u l=3.36u
@@ -102,8 +102,8 @@ xcf_p3_t2c inp plate_p23_t2 cap_cmim w=3.36u l=3.36u
 xcf_p3_t2d inp plate_p23_t2 cap_cmim w=3.36u l=3.36u
 xtg_p23_t2_n plate_p23_t2 low_trim2 outn vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtg_p23_t2_p plate_p23_t2 low_trim2_b outn vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xhold_p23_t2_n plate_p23_t2 low_trim2_b hold vss sg13_lv_nmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xhold_p23_t2_p plate_p23_t2 low_trim2 hold vdd sg13_lv_pmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xhold_p23_t2_n plate_p23_t2 low_trim2_b hold vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhold_p23_t2_p plate_p23_t2 low_trim2 hold vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * C_F, INN TO OUTP
 * sub-array 1
@@ -111,43 +111,43 @@ xcf_n1_fix inn outp cap_cmim w=16.88u l=16.88u
 xcf_n1_t0a inn plate_n1_t0 cap_cmim w=3.36u l=3.36u
 xtg_n1_t0_n plate_n1_t0 trim0_buf outp vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtg_n1_t0_p plate_n1_t0 trim0_b outp vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xhold_n1_t0_n plate_n1_t0 trim0_b hold vss sg13_lv_nmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xhold_n1_t0_p plate_n1_t0 trim0_buf hold vdd sg13_lv_pmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xhold_n1_t0_n plate_n1_t0 trim0_b hold vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhold_n1_t0_p plate_n1_t0 trim0_buf hold vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcf_n1_t1a inn plate_n1_t1 cap_cmim w=3.36u l=3.36u
 xcf_n1_t1b inn plate_n1_t1 cap_cmim w=3.36u l=3.36u
 xtg_n1_t1_n plate_n1_t1 trim1_buf outp vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtg_n1_t1_p plate_n1_t1 trim1_b outp vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xhold_n1_t1_n plate_n1_t1 trim1_b hold vss sg13_lv_nmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xhold_n1_t1_p plate_n1_t1 trim1_buf hold vdd sg13_lv_pmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xhold_n1_t1_n plate_n1_t1 trim1_b hold vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhold_n1_t1_p plate_n1_t1 trim1_buf hold vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcf_n1_t2a inn plate_n1_t2 cap_cmim w=3.36u l=3.36u
 xcf_n1_t2b inn plate_n1_t2 cap_cmim w=3.36u l=3.36u
 xcf_n1_t2c inn plate_n1_t2 cap_cmim w=3.36u l=3.36u
 xcf_n1_t2d inn plate_n1_t2 cap_cmim w=3.36u l=3.36u
 xtg_n1_t2_n plate_n1_t2 trim2_buf outp vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtg_n1_t2_p plate_n1_t2 trim2_b outp vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xhold_n1_t2_n plate_n1_t2 trim2_b hold vss sg13_lv_nmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xhold_n1_t2_p plate_n1_t2 trim2_buf hold vdd sg13_lv_pmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xhold_n1_t2_n plate_n1_t2 trim2_b hold vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhold_n1_t2_p plate_n1_t2 trim2_buf hold vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * sub-arrays 2 and 3, one switch set for each pair of like capacitors
 xcf_n2_fix inn plate_n23_fix cap_cmim w=16.88u l=16.88u
 xcf_n3_fix inn plate_n23_fix cap_cmim w=16.88u l=16.88u
 xtg_n23_fix_n plate_n23_fix low outp vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xtg_n23_fix_p plate_n23_fix low_b outp vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xhold_n23_fix_n plate_n23_fix low_b hold vss sg13_lv_nmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xhold_n23_fix_p plate_n23_fix low hold vdd sg13_lv_pmos w=12u l=0.3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xhold_n23_fix_n plate_n23_fix low_b hold vss sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xhold_n23_fix_p plate_n23_fix low hold vdd sg13_lv_pmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xcf_n2_t0a inn plate_n23_t0 cap_cmim w=3.36u l=3.36u
 xcf_n3_t0a inn plate_n23_t0 cap_cmim w=3.36u l=3.36u
 xtg_n23_t0_n plate_n23_t0 low_trim0 outp vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtg_n23_t0_p plate_n23_t0 low_trim0_b outp vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xhold_n23_t0_n plate_n23_t0 low_trim0_b hold vss sg13_lv_nmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xhold_n23_t0_p plate_n23_t0 low_trim0 hold vdd sg13_lv_pmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xhold_n23_t0_n plate_n23_t0 low_trim0_b hold vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhold_n23_t0_p plate_n23_t0 low_trim0 hold vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcf_n2_t1a inn plate_n23_t1 cap_cmim w=3.36u l=3.36u
 xcf_n2_t1b inn plate_n23_t1 cap_cmim w=3.36u l=3.36u
 xcf_n3_t1a inn plate_n23_t1 cap_cmim w=3.36u l=3.36u
 xcf_n3_t1b inn plate_n23_t1 cap_cmim w=3.36u l=3.36u
 xtg_n23_t1_n plate_n23_t1 low_trim1 outp vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtg_n23_t1_p plate_n23_t1 low_trim1_b outp vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xhold_n23_t1_n plate_n23_t1 low_trim1_b hold vss sg13_lv_nmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xhold_n23_t1_p plate_n23_t1 low_trim1 hold vdd sg13_lv_pmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xhold_n23_t1_n plate_n23_t1 low_trim1_b hold vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhold_n23_t1_p plate_n23_t1 low_trim1 hold vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcf_n2_t2a inn plate_n23_t2 cap_cmim w=3.36u l=3.36u
 xcf_n2_t2b inn plate_n23_t2 cap_cmim w=3.36u l=3.36u
 xcf_n2_t2c inn plate_n23_t2 cap_cmim w=3.36u l=3.36u
@@ -158,7 +158,7 @@ xcf_n3_t2c inn plate_n23_t2 cap_cmim w=3.36u l=3.36u
 xcf_n3_t2d inn plate_n23_t2 cap_cmim w=3.36u l=3.36u
 xtg_n23_t2_n plate_n23_t2 low_trim2 outp vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtg_n23_t2_p plate_n23_t2 low_trim2_b outp vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xhold_n23_t2_n plate_n23_t2 low_trim2_b hold vss sg13_lv_nmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xhold_n23_t2_p plate_n23_t2 low_trim2 hold vdd sg13_lv_pmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xhold_n23_t2_n plate_n23_t2 low_trim2_b hold vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhold_n23_t2_p plate_n23_t2 low_trim2 hold vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .ends cfb
