@@ -51,8 +51,8 @@ read 13.12 uVrms on that design (schematic, no mismatch samples), against 13.11 
 so the gates' own noise adds nothing visible and the divider's noise stays common mode.
 
 The hold gates were first drawn at 1/0.3 um (NMOS) and 2/0.3 um (PMOS), 15.5 kOhm on at
-slow_cold mid-rail, and `noise` at tt read 13.1175 uVrms against 13.108 uVrms with vss-held
-plates. Twice that width reads 13.110 uVrms. Three times it read 13.108 uVrms, but the low
+slow_cold mid-rail, and `noise` at tt read 13.1175 uVrms against 13.110 uVrms with the plates
+held at vss. Twice that width reads 13.110 uVrms. Three times it read 13.108 uVrms, but the low
 range's operating point of `highpass` at ss, 1.08 V and 85 C then failed after gmin and source
 stepping, and `bias_startup` at slow_cold stopped with "timestep too small" at 4.06 us, both of
 which pass at twice the width (`signoff sim`, drawn input stage).
