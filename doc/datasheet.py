@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = ("tt", "slow_cold", "fast_hot")
+CORNERS = ("tt", "slow_cold", "fast_hot")  # corners of the gain and noise curves
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 THD_HEADER = ["corner", "range", "output_mvrms", "thd_pct"]
 RANGES = ("high", "low")
@@ -34,9 +34,11 @@ PLOT_FILES = {
     "mismatch": "datasheet_mismatch.png",
 }
 LAYOUT_PICTURE = "inamp.png"
-COLOURS = {"tt": 0x222222, "slow_cold": 0x1f5fb4, "fast_hot": 0xc8322d}
-OTHER_COLOURS = (0x2b9348, 0x8e44ad, 0xd98b00, 0x16a0a0)
-MARKERS = {"tt": "circle", "slow_cold": "square", "fast_hot": "diamond"}
+COLOURS = {"tt": 0x222222, "slow_cold": 0x1f5fb4, "fast_hot": 0xc8322d, "slow_hot": 0xd98b00,
+           "fast_cold": 0x16a0a0}
+OTHER_COLOURS = (0x2b9348, 0x8e44ad, 0x7f7f7f, 0xb5651d)
+MARKERS = {"tt": "circle", "slow_cold": "square", "fast_hot": "diamond", "slow_hot": "square",
+           "fast_cold": "diamond"}
 LIMIT_COLOUR = 0xe07b00
 GRID_COLOUR = 0xe4e4e4
 FRAME_COLOUR = 0x444444
@@ -840,7 +842,8 @@ def curves_block(run_text, grouped, pairs, thd_text, config):
         "",
         f"![Gain of both ranges against frequency at 27 C]({PLOT_FILES['gain']})",
         "",
-        "Gain of both ranges at tt, slow_cold and fast_hot, 27 C, trim code 4 with no trim search and path L"
+        f"Gain of both ranges at {', '.join(CORNERS[:-1])} and {CORNERS[-1]}, 27 C, trim code 4 with no trim"
+        " search and path L"
         " held on (`highpass` bench, extracted core). The dashed line marks the 10 Hz limit of the high-pass"
         " corner."
         f" The highest corner of the run, {number(worst.value)} Hz in the {worst.row.split('_')[1]} range,"
