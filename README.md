@@ -62,7 +62,7 @@ make model-switching  # range switching of the model with a tone running (outsid
 make datasheet RUN=build/signoff/preamp  # the datasheet's table and curves, and the table above, from a run
 ```
 
-`make` synthesises the phase generator with Yosys into `build/phasegen/`, draws the input stage with Magic into `build/inamp/`, then runs each bench once at the typical corner through `signoff sim`. `make check` runs `signoff run signoff/preamp.toml` over all corners and mismatch samples and, beside it, `signoff run signoff/inamp.toml` on the drawn input stage, prints `signoff/pending`, and runs the tests under `tests/` with pytest. `make crossings` runs the short benches at ten corners beyond the three of the sign-off and writes `doc/crossings.md`; it is not part of CI. The two model targets first run the `model` bench at tt, slow_cold and fast_hot (`MODEL_CORNERS`), then sweep the real-number model on each corner's parameters (`doc/model.md`).
+`make` synthesises the phase generator with Yosys into `build/phasegen/`, draws the input stage with Magic into `build/inamp/`, then runs each bench once at the typical corner through `signoff sim`. `make check` runs `signoff run signoff/preamp.toml` over all corners and mismatch samples and, beside it, `signoff run signoff/inamp.toml` on the drawn input stage, prints `signoff/pending`, and runs the tests under `tests/` with pytest. `make crossings` runs the short benches at ten corners beyond the five of the sign-off and writes `doc/crossings.md`; it is not part of CI. The two model targets first run the `model` bench at tt, slow_cold and fast_hot (`MODEL_CORNERS`), then sweep the real-number model on each corner's parameters (`doc/model.md`).
 
 The project needs the sign-off command `signoff` on the PATH, with ngspice 45, Yosys, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and OpenSTA, Python 3 with NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
