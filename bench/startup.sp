@@ -1,4 +1,4 @@
-startup: from the supply and microphone bias ramps to a settled output, then a 20 kHz tone after the settle release, clock running, 0.25 ms
+startup: from the supply and microphone bias ramps to a settled output, then a 20 kHz tone after the settle release, clock running, 0.3 ms
 .param vdd=1.2 vmic=3.3
 * Gear with 400 ps steps forced around every clock edge passes the kit's cells' edges;
 * trapezoidal steps with a loose trtol skipped the delay line. At reltol=1e-3 mismatch sample 2
@@ -25,6 +25,13 @@ cbias_out ibias 0 1p
 vramp_marks ramp_marks 0 pulse(0 1m 0 25n 25n 25n 100n 120)
 rramp_marks ramp_marks 0 1k
 
+* STEPS AT THE RESET RELEASE
+* The release of rst_n at 20 us falls between clock edges, where no other source forces a step.
+* At slow_cold the run stopped there with "timestep too small" at node clk, so this source forces
+* 400 ps steps from 5 ns before to 15 ns after it.
+vreset_marks reset_marks 0 pulse(0 1m 19.995u 100p 100p 100p 400p 50)
+rreset_marks reset_marks 0 1k
+
 * LOGIC INPUTS, 1 KOHM SOURCE, 5 NS EDGES
 * The clock starts two periods after the supply ramp, on the grid of build/bench/edges.inc. Edges
 * during the ramp stopped slow_cold with "timestep too small" while vdd was near 0.4 V.
@@ -40,9 +47,10 @@ rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 
 * MICROPHONE, DUMMY AND LOAD
-* The tone starts at 160 us, 14 us after the settle release, and runs 1.8 periods. It started
-* at 200 us and ran two periods until the five corners made the record's length count in CI.
-vsig sig 0 dc 0 sin(0 10m 20k 160u)
+* The tone starts at 200 us, 54 us after the settle release, and runs two periods. With the tone
+* at 160 us the settled output was judged only up to then, and mismatch sample 1 at fast_cold was
+* still 10 mV out 14 us after the release.
+vsig sig 0 dc 0 sin(0 10m 20k 200u)
 cmic sig micp 2p
 cdummy micn 0 2p
 xdut vdd 0 vmic micp micn outp outn ibias clk rst_n range trim2 trim1 trim0 preamp
@@ -51,7 +59,7 @@ cload_n outn 0 2p
 
 .control
 save outp outn vmic xdut.xcore.xres.settle_hv xdut.xcore.xres.settle_hv_b
-tran 100n 0.25m 0 100n
+tran 100n 0.3m 0 100n
 let vdiff = v(outp)-v(outn)
 let vcm = (v(outp)+v(outn))/2
 set wr_singlescale
@@ -63,9 +71,9 @@ wrdata tone_wave.txt vdiff
 * A level shifter that never flips leaves settle_hv at vmic and the tone at -40 dB or less.
 meas tran release_time when v(xdut.xcore.xres.settle_hv)=1.65 fall=last
 let release_us = 1e6*release_time
-meas tran settle_hv_end avg v(xdut.xcore.xres.settle_hv) from=0.15m to=0.16m
-meas tran settle_hv_b_end avg v(xdut.xcore.xres.settle_hv_b) from=0.15m to=0.16m
-meas tran vmic_end avg v(vmic) from=0.15m to=0.16m
+meas tran settle_hv_end avg v(xdut.xcore.xres.settle_hv) from=0.19m to=0.2m
+meas tran settle_hv_b_end avg v(xdut.xcore.xres.settle_hv_b) from=0.19m to=0.2m
+meas tran vmic_end avg v(vmic) from=0.19m to=0.2m
 print release_us settle_hv_end settle_hv_b_end
 if settle_hv_end > 0.3 | settle_hv_b_end < vmic_end - 0.3
   echo "Error: the vmic-level settle node did not leave its settle level"

@@ -14,40 +14,42 @@ A switched-bias preamplifier for a MEMS microphone on IHP SG13G2, for an always-
 ## Results
 
 <!-- BEGIN results: written by `make datasheet` (doc/datasheet.py), do not edit -->
-The figures below come from the clean-clone CI run of commit a4f9180 on 2026-12-24 (`signoff run signoff/preamp.toml`), whose verdict was SIGNOFF OPEN, and are written by `make datasheet` with the datasheet's own table, which also holds the project's own rows and the drawn input stage's configuration.
+The figures below come from the clean-clone CI run of commit 3765738 on 2026-12-24 (`signoff run signoff/preamp.toml`), whose verdict was SIGNOFF FAIL, and are written by `make datasheet` with the datasheet's own table, which also holds the project's own rows and the drawn input stage's configuration.
 
 | Row | Limit | Min | Typ | Max | Unit | Values | Netlist |
 |---|---|---|---|---|---|---|---|
-| `supply_current`: Supply current with the clock running, at 1.2 V and 27 C (transistors) | at most 20 | 14.15 | 14.15 | 14.36 | uA | 3 | extracted core |
-| `gain_high`: Gain at 1 kHz, high range (extracted core) | 9.1 to 10.1 | 9.544 | 9.581 to 9.584 | 9.641 | dB | 6 | extracted core |
-| `gain_low`: Gain at 1 kHz, low range (extracted core) | -0.5 to 0.5 | 0.1409 | 0.1409 to 0.1433 | 0.1888 | dB | 6 | extracted core |
-| `noise`: Input-referred noise, A-weighted, 20 Hz to 20 kHz, high range (estimate from .noise with one path held on) | at most 20 | 11.6 | 13.11 | 15.39 | uVrms | 3 | extracted core |
-| `thd`: THD at 250 mVrms differential output and 1 kHz, high range (transistor transient) | at most 1 | 0.3668 | 0.4305 | 0.7488 | % | 3 | extracted core |
-| `highpass_high`: High-pass corner, high range, at both ends of the temperature range (transistors) | at most 10 | 0.0008647 | 0.03419 | 3.93 | Hz | 9 | extracted core |
-| `highpass_low`: High-pass corner, low range, at both ends of the temperature range (transistors) | at most 10 | 0.0002925 | 0.01161 | 1.442 | Hz | 9 | extracted core |
-| `psrr`: Supply rejection at 1 kHz, referred to the microphone input, over mismatch (transistors) | at least 50 | 50.73 | 53.53 to 63.97 | 69.69 | dB | 60 | extracted core |
-| `cmfb_phase_margin`: Phase margin of the common-mode feedback loop, both ranges (transistors) | at least 55 | 77.61 | 83.51 to 89.35 | 91.36 | deg | 6 | extracted core |
-| `ripple`: Differential output ripple at the clock frequency from swapping paths, peak, over mismatch, before any trim | at most 2 (stretch) | 0.4219 | 0.4219 to 8.99 | 8.99 | mV | 20 | extracted core |
+| `supply_current`: Supply current with the clock running, at 1.2 V and 27 C (transistors) | at most 20 | 14.01 | 14.04 | 14.22 | uA | 5 | extracted core |
+| `gain_high`: Gain at 1 kHz, high range (extracted core) | 9.1 to 10.1 | 9.537 | 9.581 to 9.584 | 9.669 | dB | 10 | extracted core |
+| `gain_low`: Gain at 1 kHz, low range (extracted core) | -0.5 to 0.5 | 0.1408 | 0.1408 to 0.1434 | 0.2066 | dB | 10 | extracted core |
+| `noise`: Input-referred noise, A-weighted, 20 Hz to 20 kHz, high range (estimate from .noise with one path held on) | at most 20 | 10.97 | 13.11 | 15.38 | uVrms | 5 | extracted core |
+| `thd`: THD at 250 mVrms differential output and 1 kHz, high range (transistor transient) | at most 1 | 0.03806 | 0.3382 | 1.975 | % | 5 | extracted core |
+| `highpass_high`: High-pass corner, high range, at both ends of the temperature range (transistors) | at most 10 | 0.000865 | 0.03034 | 3.714 | Hz | 15 | extracted core |
+| `highpass_low`: High-pass corner, low range, at both ends of the temperature range (transistors) | at most 10 | 0.0002934 | 0.01029 | 1.258 | Hz | 15 | extracted core |
+| `psrr`: Supply rejection at 1 kHz, referred to the microphone input, over mismatch (transistors) | at least 50 | 52.71 | 53.91 to 60.42 | 69.79 | dB | 100 | extracted core |
+| `cmfb_phase_margin`: Phase margin of the common-mode feedback loop, both ranges (transistors) | at least 55 | 81.56 | 88.78 to 89.44 | 94.77 | deg | 10 | extracted core |
+| `ripple`: Differential output ripple at the clock frequency from swapping paths, peak, over mismatch, before any trim | at most 2 (stretch) | 0.564 | 0.564 to 12.52 | 12.52 | mV | 20 | extracted core |
 | `noise_typical`: Input-referred noise as above, at the typical corner | at most 12 (stretch) | 13.11 | 13.11 | 13.11 | uVrms | 1 | extracted core |
-| `function_typical`: Whole circuit with the clock running, both ranges: worst error of the 1 kHz gain | at most 0.5 | 0.1407 | 0.1407 | 0.1407 | dB | 1 | extracted core |
-| `function`: Whole circuit with the clock running, both ranges: worst error of the 1 kHz gain | at most 0.5 | 0.1407 | 0.1407 | 0.1871 | dB | 3 | extracted core |
-| `loop_phase_margin`: Phase margin of the differential capacitive feedback loop, both ranges (transistors) | at least 55 | 88.69 | 89.31 to 90.57 | 91.24 | deg | 6 | extracted core |
-| `startup`: From the supply and microphone bias ramps to the output held within 10 mV differential and 20 mV common mode | at most 1000 | 89.01 | 129.6 | 131.8 | us | 3 | extracted core |
-| `model_gain`: Real-number model against the transistors, gain at 1 kHz, both ranges | at most 0.3 | 0.04028 | 0.05795 | 0.05795 | dB | 3 | model and extracted core |
+| `function_typical`: Whole circuit with the clock running, both ranges: worst error of the 1 kHz gain | at most 0.5 | 0.1442 | 0.1442 | 0.1442 | dB | 1 | extracted core |
+| `function`: Whole circuit with the clock running, both ranges: worst error of the 1 kHz gain | at most 0.5 | 0.142 | 0.1442 | 0.2006 | dB | 5 | extracted core |
+| `loop_phase_margin`: Phase margin of the differential capacitive feedback loop, both ranges (transistors) | at least 55 | 88.7 | 89.34 to 90.49 | 91.01 | deg | 10 | extracted core |
+| `startup`: From the supply and microphone bias ramps to the output held within 10 mV differential and 20 mV common mode | at most 1000 |  | not in this run |  | us | 0 | extracted core |
+| `model_gain`: Real-number model against the transistors, gain at 1 kHz, both ranges | at most 0.3 | 0.04929 | 0.05153 | 0.08047 | dB | 5 | model and extracted core |
 | `logic_bench`: Failed checks of the phase generator's bench, reset test included | at most 0 | 0 | 0 | 0 |  | 1 | RTL in Icarus |
 | `logic_route`: Routing and design-rule violations of the phase generator | at most 0 | 0 | 0 | 0 |  | 1 | routed layout (OpenROAD) |
-| `logic_slack`: Worst setup and hold slack of the phase generator | at least 0 | 0.1253 | 0.1253 | 0.1253 | ns | 1 | routed layout (OpenROAD) |
+| `logic_slack`: Worst setup and hold slack of the phase generator | at least 0 | 0.1239 | 0.1239 | 0.1239 | ns | 1 | routed layout (OpenROAD) |
 <!-- END results -->
 
 "Extracted core" marks a bench that holds the whole preamplifier with the input stage extracted from its layout (Magic, capacitance only), the CMFB amplifier, coupling capacitors, pseudo-resistors and C_F array from their schematics and the phase generator as its netlist of kit cells; signoff calls such rows "met on the schematic" because of those blocks. The real-number model's agreement row compares the model, whose parameters come from block runs at the same corner, with the whole circuit's AC gain. `logic_bench` runs the RTL inside the model in Icarus, and `logic_route` and `logic_slack` judge the phase generator routed by OpenROAD-flow-scripts. [The datasheet](doc/datasheet.md) holds every row of the same run, the project's own rows and the drawn input stage's configuration among them, with its curves.
 
 The noise figure is an estimate from `.noise` with path L held on. PSP does not model the flicker-noise reset that the switching relies on, so the figure takes no credit for it.
 
-The open items stand in `signoff/pending`: the `accumulation` row, whose parked devices stay short of flat band because no rail lies beyond the supply, and three findings of the crossings (`doc/crossings.md`, made by `make crossings` outside CI), THD above 1 % at 1.08 V and 85 C, the outputs near vdd in one mismatch sample at the cold crossings, and no operating point at sf with 1.32 V and 85 C (`doc/notes/crossing-misses.md`). The two stretch rows, `ripple` and `noise_typical`, are printed and missed.
+The run above ended in SIGNOFF FAIL rather than OPEN for two faults of the `startup` bench, which the commits after it mend: at slow_cold the transient stopped with "timestep too small" at the release of `rst_n` at 20 us, which now gets forced steps of its own, and the start-up mismatch sample 1 at fast_cold was judged only 14 us after the settle release, where its output was still 10 mV out, because that run had moved the test tone from 200 to 160 us to save CI time; the tone is back at 200 us. `startup` at slow_cold with the forced steps then read 88.0 us, `settle_release` 146.4 us and `startup_tone` 8.69 dB (`signoff sim`, 0.25 ms record), and the `startup` row is shown as not in the run above. Every other row gave a value at all five corners.
 
-The real-number model (`doc/model.md`) takes C_F, C_C, R_F, R_B, the loop gain, the noise density, the path offsets and a compression curve from block and held-clock runs at each corner. Its THD sweep (`make model-thd` in the CI clone of a4f9180) puts the 1 % THD point of both ranges at 254 to 291 mVrms of output over the three corners, and its range-switching runs at tt (`doc/model.md`) leave an offset of at most 0.4 mV after a change at any phase of a loud tone, since the unused C_F plates rest at the input nodes' level and a change no longer restarts the settle window. The transistor row `range_change_offset` judges the same at every corner. The phase generator routes through the kit's stock OpenROAD flow, and its delay line's taps time at 0.48 ns at the fast Liberty corner and 1.29 ns at the slow one (`flow` bench, figures without rows).
+The open items stand in `signoff/pending`: `thd` at slow_hot (1.98 %, the stack's headroom at 1.08 V and 85 C, `doc/notes/stack-headroom-slow-hot.md`), `range_change_offset` at fast_hot (18.9 mV, R_F rectifying a loud tone at 85 C, `doc/notes/range-switch-offset.md`), `bias_startup` at slow_hot (the NMOS tail ends 10.1 mV below its target), the `accumulation` row with three recorded attempts (`doc/notes/accumulation-attempts.md`), a settle release that waits for the bias and a start-up row with a slow `vmic` ramp, neither built yet, and two findings of the crossings (`doc/crossings.md`, made by `make crossings` outside CI on the same design): THD of 2.49 % at ff, 1.08 V and 85 C, and supply rejection of 40.4 to 43.5 dB at fs, 1.08 V and -40 C (`doc/notes/crossing-misses.md`). The two stretch rows, `ripple` and `noise_typical`, are printed and missed; `ripple` reads 12.52 mV at tt sample 15, worse than the 8.99 mV of commit a4f9180, and the cause is not yet known.
 
-The CI run of a4f9180 took 2638 s on 8 cores (the preamplifier's spec check 2329 s and its three planted faults 280 s, with the input stage's configuration beside it), the run of dec75ca before it 2699 s, and the run of 486d617 after it, which changes the Icarus compile step and notes and gave the same figure for every row, 2532 s. CI stays within 45 minutes and misses its 30-minute aim. The clocked whole-circuit transients set that time: `system` (0.3 ms per range at each corner, its two ranges run side by side) and `startup` (0.3 ms at each corner and in two mismatch samples) took about 170 of the roughly 310 process-minutes of the spec check. The two start-up mismatch samples, whose project row signoff starts after every locked bench, began 28 minutes into the spec check and were the only preamplifier runs for its last 8 minutes, so a shorter record for them is the next lever on CI time.
+The real-number model (`doc/model.md`) takes C_F, C_C, R_F, R_B, the loop gain, the noise density, the path offsets and a compression curve from block and held-clock runs at each corner. Its THD sweep (`make model-thd`, last made in the CI clone of a4f9180 on the design before the five corners, and not in the datasheet's run) put the 1 % THD point of both ranges at 254 to 291 mVrms of output over the three corners, and its range-switching runs at tt (`doc/model.md`) leave an offset of at most 0.4 mV after a change at any phase of a loud tone, since the unused C_F plates rest at the input nodes' level and a change no longer restarts the settle window. The transistor row `range_change_offset` judges the same at every corner. The phase generator routes through the kit's stock OpenROAD flow, and its delay line's taps time at 0.48 ns at the fast Liberty corner and 1.29 ns at the slow one (`flow` bench, figures without rows).
+
+The clean-clone CI run of 3765738, the first at five corners, took 3646 s on 8 cores (the preamplifier's spec check 3194 s and its three planted faults 423 s, with the input stage's configuration beside it), so CI misses its 60-minute budget by about a minute and its 45-minute aim. The commits after it lengthen the start-up record back to 0.3 ms and let the slow_cold start-up run to its end, which adds an estimated 5 minutes (not yet measured in a whole run). A clocked whole-circuit millisecond cost 35 to 62 CPU minutes in that run (`startup`, 0.25 ms records, tt and fast_cold samples at the low end, tt and fast_hot on the loaded machine at the high end). Held-clock transients no longer pay for the clock source's breakpoints, which took `thd` at tt from 218 to 51 s. The clocked benches `system` (0.3 ms per range at each corner) and `startup` (nine runs) still set CI's length.
 
 ## Use
 
