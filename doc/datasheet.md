@@ -151,7 +151,7 @@ The real-number model's THD sweep (`make model-thd`, `build/model/thd_sweep.csv`
 Supply rejection at 1 kHz against the output offset at the operating point, for each of the 20 fixed-seed mismatch samples at every corner (`psrr` bench, extracted core). The dashed line is the supply rejection limit. The output offset limit is at most 30 mV.
 <!-- END curves -->
 
-The model's compression is a polynomial fitted to one transistor transient at 1.4 times the peak of 250 mVrms (`doc/model.md`). In the same CI run its THD at 250 mVrms reads 0.37, 0.89 and 0.63 % at tt, slow_cold and fast_hot (the `model` bench), against 0.43, 0.75 and 0.37 % from the transistor `thd` bench. At fast_hot no static curve fits the transistor transfer well. The dip of the curves near 200 mVrms at tt and slow_cold comes from that polynomial and has not been checked against the transistors.
+The model's compression is a polynomial fitted to one transistor transient at 1.4 times the peak of 250 mVrms (`doc/model.md`). In the CI run of a4f9180, on the design before the five corners, its THD at 250 mVrms read 0.37, 0.89 and 0.63 % at tt, slow_cold and fast_hot (the `model` bench), against 0.43, 0.75 and 0.37 % from the transistor `thd` bench. At fast_hot no static curve fits the transistor transfer well. The dip of that run's sweep near 200 mVrms at tt and slow_cold came from that polynomial and has not been checked against the transistors.
 
 ## Layout
 
