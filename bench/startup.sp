@@ -48,8 +48,7 @@ rtrim0 trim0 0 1k
 
 * MICROPHONE, DUMMY AND LOAD
 * The tone starts at 200 us, 54 us after the settle release, and runs two periods. With the tone
-* at 160 us the settled output was judged only up to then, and mismatch sample 1 at fast_cold was
-* still 10 mV out 14 us after the release.
+* at 160 us the settled output was judged only 14 us after the release.
 vsig sig 0 dc 0 sin(0 10m 20k 200u)
 cmic sig micp 2p
 cdummy micn 0 2p
