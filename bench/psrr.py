@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import re
 import sys
 from pathlib import Path
@@ -122,13 +121,7 @@ def insert_lines(text, lines):
 
 def main():
     try:
-        work = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
-        print(f"psrr: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-
-    try:
+        work, header, netlist = spicedeck.signoff_paths()
         devices = find_devices(netlist.read_text())
         spicedeck.write_spiceinit(work)
         deck = insert_lines(spicedeck.compose(DECK, header, netlist), device_lines(devices))

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import concurrent.futures
-import os
 import re
 import subprocess
 import sys
@@ -38,13 +37,7 @@ def trim_code(log, name):
 
 def main():
     try:
-        work = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
-        print(f"system: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-
-    try:
+        work, header, netlist = spicedeck.signoff_paths()
         spicedeck.write_spiceinit(work)
         decks = range_decks(spicedeck.compose(DECK, header, netlist))
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:

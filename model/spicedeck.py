@@ -86,6 +86,15 @@ def compose(deck, header, netlist, extra=()):
                       *params, ".end", ""])
 
 
+def signoff_paths():
+    """Run folder, header and netlist that signoff hands a command bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SpiceError(f"not set: {', '.join(missing)}")
+    return tuple(Path(os.environ[name]) for name in names)
+
+
 def write_spiceinit(folder):
     """The .spiceinit that signoff writes for a deck: one thread and the kit's OSDI models."""
     pdk_root = os.environ.get("PDK_ROOT")
