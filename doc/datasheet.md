@@ -27,7 +27,7 @@ The microphone signal reaches the virtual ground of an inverter-based cascode st
 | `outp`, `outn` | analog output | differential output, v(outp) - v(outn) = (C_s / C_F) v_mic, into 2 pF each |
 | `ibias` | analog input | 1 uA reference, sunk from the pin by the bench, sets every bias |
 | `clk` | digital input | 140 kHz path clock, path R is active while it is high |
-| `rst_n` | digital input | reset, active low, holds path L on and asserts settle |
+| `rst_n` | digital input | reset, active low, holds path L on and asserts settle. Hold low until `vdd` and `vmic` are up. |
 | `range` | digital input | 1 selects the high range (9.6 dB), 0 the low range (0 dB) |
 | `trim2`, `trim1`, `trim0` | digital input | gain trim, code 4 nominal |
 
@@ -52,13 +52,15 @@ The testbenches drive every digital input through 1 kOhm with 5 ns edges. The si
 | tt | tt | 1.2 | 27 | typical |
 | slow_cold | ss | 1.08 | -40 | wcs |
 | fast_hot | ff | 1.32 | 85 | bcs |
+| slow_hot | ss | 1.08 | 85 | wcs |
+| fast_cold | ff | 1.32 | -40 | bcs |
 
 ## Operation
 
 - Path R is active while `clk` is high and path L while it is low. At each edge the incoming path connects before the outgoing path disconnects and parks.
 - In the high range C_F is 0.5 pF (9.6 dB). In the low range it is switched up to 1.5 pF (0 dB) for a higher acoustic overload point.
 - `range` is synchronised by two flip-flops, and the C_F array follows the synchronised copy `range_hi`.
-- Settle is asserted while `rst_n` is low, for 16 clock periods after it rises, and again after every change of `range`. Its switches short R_B, R_F and R_G, so the C_F array switches while every high-ohmic node is held.
+- Settle is asserted while `rst_n` is low and for 16 clock periods after its release has passed the reset synchroniser. A change of `range` does not assert it. Its switches short R_B, R_F and R_G.
 - The trim code scales C_F in both ranges alike. Production sets it once, and the benches that judge gain search it before they measure.
 
 ## Characteristics
