@@ -1,6 +1,6 @@
 * Defaults for running a deck by hand; the sign-off header's own .param lines come later and win.
 .param vdd=1.2 vmic=3.3 range=1 code=4 clock_low=0 clock_high=0 sig_ac=1 sig_amp=0 sig_freq=1k supply_ac=0
-.param hold_ac=1 hold_tran=0 hold_inductance=1e22 hold_bypass=1e30 settled=1
+.param hold_ac=1 hold_tran=0 hold_inductance=1e22 hold_bypass=1e30 settled=1 release_at=10 sig_delay=0
 
 .include ../spice/preamp.sp
 
@@ -33,7 +33,7 @@ vtrim0 trim0_drive 0 {vdd*(code-2*floor(code/2))}
 rtrim0 trim0_drive trim0 1k
 
 * MICROPHONE AND DUMMY
-vsig sig 0 dc 0 ac {sig_ac} sin(0 {sig_amp} {sig_freq})
+vsig sig 0 dc 0 ac {sig_ac} sin(0 {sig_amp} {sig_freq} {sig_delay})
 cmic sig micp 2p
 cdummy micn 0 2p
 
@@ -86,11 +86,13 @@ stran_bn vmic micn hold_tran_control 0 holder
 * range synchronised to the range pin, reset released. A .nodeset alone did not survive the
 * gmin stepping that the operating point needs, and 1 kOhm lost the state at fast_hot. In the
 * finished state the keepers carry no current. settled=0 holds the count short of its end, so
-* that settle stays asserted.
+* that settle stays asserted, until release_at, where the last count bit is driven to its
+* finished level and settle falls through the phase generator, the level shifter and the
+* settle switches, as at the end of the count.
 .include ../build/phasegen/finished.nodeset
 vkeep_high keep_high 0 {vdd}
 vkeep_range keep_range 0 {range*vdd}
-vkeep_settled keep_settled 0 {settled*vdd}
+vkeep_settled keep_settled 0 pwl(0 {settled*vdd} {release_at} {settled*vdd} {release_at+5n} {vdd})
 rkeep_count0 xdut.xphase.xsettle_count_reg_0_.net5 0 10
 rkeep_count1 xdut.xphase.xsettle_count_reg_1_.net5 0 10
 rkeep_count2 xdut.xphase.xsettle_count_reg_2_.net5 0 10
