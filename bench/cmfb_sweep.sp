@@ -8,8 +8,9 @@ ibias_source ibias 0 1u
 xbias ibias ibias vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xbias_copy vbn ibias vdd vdd sg13_lv_pmos w=8u l=20u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xbias_diode vbn vbn 0 0 sg13_lv_nmos w=2u l=8u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-voutp outp 0 {vdd/2+shift+swing}
-voutn outn 0 {vdd/2+shift-swing}
+* The outputs are centred on the amplifier's own vcm, where the loop holds them.
+boutp outp 0 v = v(xcmfb.vcm) + {shift+swing}
+boutn outn 0 v = v(xcmfb.vcm) + {shift-swing}
 xcmfb vdd 0 outp outn vbn vcmfb cmfb
 * NMOS tail of the input stage, which the line drives.
 xtail tail vcmfb 0 0 sg13_lv_nmos w=24u l=2u ng=6 as=5.28p ad=5.28p ps=32.64u pd=32.64u

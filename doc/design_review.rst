@@ -295,6 +295,12 @@ in the README's results table, which names the run that made them.
      - ``make crossings`` is run again on the head that lands, with ss at 1.32 V and 85 C and ff
        at 1.08 V and -40 C in place of the two crossings that are sign-off corners now.
      - ``doc/crossings.md`` and its rows in the pending list.
+   * - 38
+     - THD missed 1 % at 7 of 27 supply and temperature crossings, 2.89 % at ff, 1.08 V, 85 C.
+     - serious
+     - Flatter NMOS target, vcm raised. The 1.08 V, 85 C crossings stay open
+       (``stack-headroom-slow-hot.md``).
+     - Row ``thd_range``.
 
 Parked devices and flat band
 ----------------------------

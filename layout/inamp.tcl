@@ -484,10 +484,10 @@ mos xs1_p sg13_hv_pmos 8 4 1 vss inp ap ap
 mos xs1_src_n sg13_hv_pmos 2 8 1 an vbm vmic vmic
 mos xs1_n sg13_hv_pmos 8 4 1 vss inn an an
 mos xtn_src sg13_lv_pmos 8 8 1 tn_ref ibias vdd vdd
-mos xtn_diode sg13_lv_nmos 0.8 1.5 1 tn_ref tn_ref vss vss
-mos xtn_follow sg13_lv_nmos 5 2 12 vdd tn_ref target_n vss
+mos xtn_diode sg13_lv_nmos 3 0.2 1 tn_ref tn_ref vss vss
+mos xtn_follow sg13_lv_nmos 5 1 6 vdd tn_ref target_n vss
 mos xtn_snk sg13_lv_nmos 1 16 1 target_n small vss vss
-mos xtp_snk sg13_lv_nmos 1 16 6 tp_ref small vss vss
+mos xtp_snk sg13_lv_nmos 1 16 7 tp_ref small vss vss
 mos xtp_diode sg13_lv_pmos 0.6 1 1 tp_ref tp_ref vdd vdd
 mos xtp_follow sg13_lv_pmos 5 2 16 vss tp_ref target_p vdd
 set y [row_end]

@@ -39,11 +39,11 @@ xinv_low_trim2_n low_trim2 low_trim2_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.
 xinv_low_trim2_p low_trim2 low_trim2_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * HOLD LEVEL
-* Unused output plates sit at vdd/2, where the input nodes and the outputs rest, so a plate that
-* is switched in or out carries no charge of its own and the output only rescales to the new
-* gain. Both halves share the node, which keeps its noise, ripple and error common mode.
-* It is the quiet node's divider of pseudo_res again, each device's well on its own source.
-xhold_top hold hold vdd vdd sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Unused output plates sit at the level of vcm, where the input nodes and the outputs rest, so a
+* plate that is switched in or out carries no charge of its own and the output only rescales to
+* the new gain. Both halves share the node, which keeps its noise, ripple and error common mode.
+* It is the CMFB's vcm divider again, each device's well on its own source.
+xhold_top hold hold vdd vdd sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xhold_bottom vss vss hold hold sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * C_F, INP TO OUTN

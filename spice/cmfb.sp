@@ -1,8 +1,10 @@
 .subckt cmfb vdd vss outp outn vbn vcmfb
 
 * VCM DIVIDER
-* Two equal PMOS diodes, each in its own well, split vdd in half.
-xdiv_top vcm vcm vdd vdd sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Two PMOS diodes, each in its own well. The top one is shorter, so vcm sits 7 to 25 mV above
+* vdd/2, where the output swing is centred between the two stacks once the NMOS tail target
+* is flattened.
+xdiv_top vcm vcm vdd vdd sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xdiv_bot vss vss vcm vcm sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * PAIR A, OUTP AGAINST VCM

@@ -140,12 +140,15 @@ xrp_tail rep_tp ibias vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u
 * The difference of two gate-source voltages at a large density ratio follows the tails'
 * saturation voltage, about 4.6 kT/q. The margin still grows from slow_cold to fast_hot, so
 * slow_cold with mismatch sets the target.
+* The NMOS diode is short, so its halo implant adds a threshold step that hardly moves with
+* temperature, and a smaller density ratio gives the same cold target with less rise at 85 C,
+* where the stack has no room to spare at 1.08 V.
 xtn_src tn_ref ibias vdd vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 8 um rather than 11 um, since 11 um left one sample 47 mV of NMOS tail margin at slow_cold
-xtn_diode tn_ref tn_ref vss vss sg13_lv_nmos w=0.8u l=1.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 0.27 uA at tt, about 290 times the follower density
-xtn_follow vdd tn_ref target_n vss sg13_lv_nmos w=60u l=2u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+xtn_diode tn_ref tn_ref vss vss sg13_lv_nmos w=3u l=0.2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xtn_follow vdd tn_ref target_n vss sg13_lv_nmos w=30u l=1u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
 xtn_snk target_n small vss vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtp_snk tp_ref small vss vss sg13_lv_nmos w=6u l=16u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
-xtp_diode tp_ref tp_ref vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; about 0.3 uA
+xtp_snk tp_ref small vss vss sg13_lv_nmos w=7u l=16u ng=7 as=1.48p ad=1.48p ps=10.96u pd=10.96u ; seven units, since six left 48 mV of PMOS tail margin at slow_cold once vcm sat above vdd/2
+xtp_diode tp_ref tp_ref vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; about 0.35 uA
 xtp_follow vss tp_ref target_p vdd sg13_lv_pmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 xtp_src target_p ibias vdd vdd sg13_lv_pmos w=8u l=40u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 

@@ -33,10 +33,10 @@ xrf_n_forward inn inn outp outp sg13_hv_pmos w=0.3u l=5u as=0.102p ad=0.102p ps=
 xrf_n_reverse outp outp inn quiet sg13_hv_pmos w=0.3u l=5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * QUIET NODE
-* vdd/2 with no signal, as the output common mode and the input nodes sit. It is the CMFB's vcm
-* divider again, each device with its well on its own source so the two halves match. A weaker
-* hv divider of 0.3/10 um stopped the operating point at fast_hot.
-xquiet_top quiet quiet vdd vdd sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The level of vcm with no signal, as the output common mode and the input nodes sit. It is the
+* CMFB's vcm divider again, each device with its well on its own source so the two halves match.
+* A weaker hv divider of 0.3/10 um stopped the operating point at fast_hot.
+xquiet_top quiet quiet vdd vdd sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xquiet_bottom vss vss quiet quiet sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * R_B SETTLE SWITCHES

@@ -45,7 +45,9 @@ The noise figure is an estimate from `.noise` with path L held on. PSP does not 
 
 The run above ended in SIGNOFF FAIL rather than OPEN for two faults of the `startup` bench, which the commits after it mend: at slow_cold the transient stopped with "timestep too small" at the release of `rst_n` at 20 us, which now gets forced steps of its own, and that run had moved the test tone from 200 to 160 us to save CI time, so the start-up mismatch sample 1 at fast_cold was judged only 14 us after the settle release; the tone is back at 200 us, and the sample still ends 11.2 mV out, an open item. `startup` at slow_cold with the forced steps then read 88.0 us, `settle_release` 146.4 us and `startup_tone` 8.69 dB (`signoff sim`, 0.25 ms record), and the `startup` row is shown as not in the run above. Every other row gave a value at all five corners.
 
-The open items stand in `signoff/pending`: `thd` at slow_hot (1.98 %, the stack's headroom at 1.08 V and 85 C, `doc/notes/stack-headroom-slow-hot.md`), `range_change_offset` at fast_hot (18.9 mV, the other corners 0.1 to 2.3 mV, R_F rectifying a loud tone at 85 C, `doc/notes/range-switch-offset.md`), `bias_startup` at slow_hot (the NMOS tail ends 10.1 mV below its target), `startup_mismatch` at fast_cold sample 1 (the settle release leaves 11.2 mV of differential output against a 10 mV band), the `accumulation` row with three recorded attempts (`doc/notes/accumulation-attempts.md`), a settle release that waits for the bias and a start-up row with a slow `vmic` ramp, neither built yet, and two findings of the crossings (`doc/crossings.md`, made by `make crossings` outside CI on the same design): THD of 2.49 % at ff, 1.08 V and 85 C, and supply rejection of 40.4 to 43.5 dB at fs, 1.08 V and -40 C (`doc/notes/crossing-misses.md`). The two stretch rows, `ripple` and `noise_typical`, are printed and missed; `ripple` reads 12.52 mV at tt sample 15, worse than the 8.99 mV of commit a4f9180, and the cause is not yet known.
+THD fails at 1.08 V with 85 C on every process: `thd` at slow_hot and `thd_range` at its three crossings of that supply and temperature read 1.41 % (tt), 1.68 % (ss) and 1.45 % (ff) against 1 % (`signoff sim thd` on the drawn stage, no mismatch), and every other crossing of 1.08, 1.2 and 1.32 V with -40, 27 and 85 C reads at most 0.77 %. There the single stage's stacks leave the outputs less room than the swing needs, and a second stage would need a gate bias and common-mode loop of another architecture (`doc/notes/stack-headroom-slow-hot.md`).
+
+The open items stand in `signoff/pending`: those THD crossings, `range_change_offset` at fast_hot (18.9 mV, the other corners 0.1 to 2.3 mV, R_F rectifying a loud tone at 85 C, `doc/notes/range-switch-offset.md`), `bias_startup` at slow_hot (the NMOS tail ends 10.1 mV below its target), `startup_mismatch` at fast_cold sample 1 (the settle release leaves 11.2 mV of differential output against a 10 mV band), the `accumulation` row with three recorded attempts (`doc/notes/accumulation-attempts.md`), a settle release that waits for the bias and a start-up row with a slow `vmic` ramp, neither built yet, and a finding of the crossings (`doc/crossings.md`, made by `make crossings` outside CI on commit 3765738): supply rejection of 40.4 to 43.5 dB at fs, 1.08 V and -40 C (`doc/notes/crossing-misses.md`). The two stretch rows, `ripple` and `noise_typical`, are printed and missed; `ripple` reads 12.52 mV at tt sample 15, worse than the 8.99 mV of commit a4f9180, and the cause is not yet known.
 
 The real-number model (`doc/model.md`) takes C_F, C_C, R_F, R_B, the loop gain, the noise density, the path offsets and a compression curve from block and held-clock runs at each corner. Its THD sweep (`make model-thd`, last made in the CI clone of a4f9180 on the design before the five corners, and not in the datasheet's run) put the 1 % THD point of both ranges at 254 to 291 mVrms of output over the three corners, and its range-switching runs at tt (`doc/model.md`) leave an offset of at most 0.4 mV after a change at any phase of a loud tone, since the unused C_F plates rest at the input nodes' level and a change no longer restarts the settle window. The transistor row `range_change_offset` judges the same at every corner. The phase generator routes through the kit's stock OpenROAD flow, and its delay line's taps time at 0.48 ns at the fast Liberty corner and 1.29 ns at the slow one (`flow` bench, figures without rows).
 

@@ -11,6 +11,9 @@ rows missed. Each stands in `signoff/pending` under a `crossings:` key.
 stack headroom of the sign-off corner slow_hot at the same supply and temperature
 (`stack-headroom-slow-hot.md`). fs_cold_low, which missed at 3.12 % before, now meets its row.
 
+Sign-off now runs the `thd` bench at exactly that corner in every CI run, as a crossing of
+`thd_range` (fast_hot's process and passives at 1.08 V and 85 C), and its figure stands there.
+
 ## Supply rejection at fs, 1.08 V and -40 C
 Both mismatch samples of `psrr` at fs_cold_low miss: 43.5 and 40.4 dB against 50 dB (21.5 dB in
 sample 1 of commit 8ecbdd8). Unlike the earlier miss at the cold corners, the operating point is

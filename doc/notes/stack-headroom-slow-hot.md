@@ -136,3 +136,55 @@ figure of the CMFB change alone, with these attempts on record:
 | flatter NMOS target, vcm at vdd/2 | 2.49 % |
 | CMFB amplifier on the whole NMOS tail | 2.02 % |
 | CMFB amplifier on the whole NMOS tail, flatter NMOS target | 1.41 % (noise 13.118 uVrms) |
+
+## Over the whole operating range
+The `thd` deck now releases settle through the circuit's own switches, 10 us into the run, and
+opens no holder under the tone. The new row `thd_range` runs it at every crossing of 1.08, 1.2
+and 1.32 V with -40, 27 and 85 C, with the process and passives of tt, slow_cold and fast_hot.
+On the design of commit 90cf012 (drawn stage, `signoff sim thd`, no mismatch) it missed at 7 of
+its 27 crossings, and the real release read 10 to 20 % higher than the holders that opened 1 ns
+into the run.
+
+| Process | 1.08 V, 27 C | 1.08 V, 85 C | 1.2 V, 85 C |
+|---|---|---|---|
+| tt | 1.22 % | 2.52 % | 1.18 % |
+| ss, wcs | 0.84 % | 2.19 % | 0.97 % |
+| ff, bcs | 1.48 % | 2.89 % | 1.45 % |
+
+Typical and fast silicon reach the edge at the nominal supply. We saved the inner nodes of the
+run at tt, 1.08 V and 85 C. At rest the NMOS cascode sources sit at 0.38 V and the PMOS ones at
+0.68 V. The output that swings down must reach 0.54 - 0.177 = 0.363 V, and under the tone the
+output common mode sags by 20 mV and the single-ended microphone moves `inp`, `inn` and both
+tails by about 20 mV peak. So the output must go below the cascode's own source, not just into
+its triode region. In weak inversion each of the six stacked devices needs about 4 kT/q
+(123 mV at 85 C) to stay saturated, and 6 x 123 mV plus the 354 mV of swing per side is more
+than 1.08 V before the tails get any margin.
+
+Further attempts, on the schematic with the `thd_range` grid unless noted:
+
+| Attempt | Result |
+|---|---|
+| Ideal regulated cascodes: behavioural sources drive each cascode gate with a gain of 100 to hold its source node at rest | 2.56 % at tt, 1.08 V, 85 C (2.55 % without); the gates run into the rails |
+| Second stage: an inverting class-A output of hv NMOS on PMOS copies of ibias, 3 pF Miller capacitors with rhigh zero resistors, the DDA's output mirror moved to its reference side | no operating point: with a second inversion the DC path from the outputs through R_F and the split gate bias to the input devices becomes positive feedback, and both the fixture's operating point and a power-up ramp of the fixture end latched with the outputs at a rail |
+| Flatter NMOS target (`xtn_diode` 3/0.2 um, `xtn_follow` 30/1 um), the attempt that was set aside for 13.118 uVrms of typical noise | 4 misses, worst 1.80 % at ff, 1.08 V, 85 C; slow_hot 1.47 %; tail margin at least 51.9 mV over 20 samples at the five corners |
+| As above, with an ideal source taking the PMOS tail target 25 mV lower at 85 C and nothing at -40 C | tt and ff unchanged or worse, because the NMOS side binds there; slow_hot 1.36 % |
+| Flatter NMOS target, vcm 15 mV above the divider by an ideal source | 3 misses, all at 1.08 V and 85 C |
+| Flatter NMOS target, vcm divider top 0.15/16 um | 3 misses, all at 1.08 V and 85 C: tt 1.34 %, ss 1.46 %, ff 1.49 %; `cmfb_linearity` 13 to 29 mV and `tail_margin` 48.1 mV at slow_cold (drawn stage), see below |
+
+Two rows moved with vcm. `cmfb_sweep` centred its outputs on vdd/2, 7 to 25 mV off the
+amplifier's new balance point, and now centres them on the divider's own vcm (5.2 to 6.7 mV
+again). The PMOS input devices lose drain-source voltage as the outputs rise, so the PMOS tail
+sat 3 mV closer to saturation; the PMOS target's diode now takes seven sink units in place of
+six (tail margin at least 55.9 mV over 20 samples at the five corners, drawn stage). A follower
+source of 8/44 um in place of 8/40 um gave the same cold margin with 49.9 dB of supply rejection
+at fast_cold sample 15, so we kept the seven units. The hold level of the C_F array and R_F's
+quiet node are the same divider as vcm, so both moved with it.
+
+The design as landed (drawn stage, `signoff sim thd`, no mismatch) misses at the three crossings
+at 1.08 V and 85 C, tt 1.41 %, ss 1.68 % and ff 1.45 %, and reads at most 0.77 % at the other 24. The stronger PMOS target costs slow_hot, where the PMOS
+stack is the tighter one, about 0.2 %.
+
+The second stage is the fix that the headroom asks for, but it needs a gate bias that does not
+follow the input common mode, or a non-inverting second stage, and with it a new common-mode
+loop, start-up and compensation. That is a change of architecture and stays open with the three
+crossings at 1.08 V and 85 C.
