@@ -165,8 +165,8 @@ Further attempts, on the schematic with the `thd_range` grid unless noted:
 | Attempt | Result |
 |---|---|
 | Ideal regulated cascodes: behavioural sources drive each cascode gate with a gain of 100 to hold its source node at rest | 2.56 % at tt, 1.08 V, 85 C (2.55 % without); the gates run into the rails |
-| Second stage: an inverting class-A output of hv NMOS on PMOS copies of ibias, 3 pF Miller capacitors with rhigh zero resistors, the DDA's output mirror moved to its reference side | no operating point: with a second inversion the DC path from the outputs through R_F and the split gate bias to the input devices becomes positive feedback, and both the fixture's operating point and a power-up ramp of the fixture end latched with the outputs at a rail |
-| Flatter NMOS target (`xtn_diode` 3/0.2 um, `xtn_follow` 30/1 um), the attempt that was set aside for 13.118 uVrms of typical noise | 4 misses, worst 1.80 % at ff, 1.08 V, 85 C; slow_hot 1.47 %; tail margin at least 51.9 mV over 20 samples at the five corners |
+| Second stage: an inverting class-A output of hv NMOS on PMOS copies of ibias, 3 pF Miller capacitors with rhigh zero resistors, the DDA's output mirror moved to its reference side | no operating point: with a second inversion the DC path from the outputs through R_F and the split gate bias to the input devices becomes positive feedback, and the fixture's operating point and a power-up ramp of the fixture with settle finished both end latched with the outputs at a rail (a ramp with settle held left the latch by 100 us) |
+| Flatter NMOS target (`xtn_diode` 3/0.2 um, `xtn_follow` 30/1 um), the attempt that was set aside for 13.118 uVrms of typical noise | 4 misses, worst 1.80 % at ff, 1.08 V, 85 C; slow_hot 1.47 %; tail margin at least 51.9 mV over 20 samples at the five corners (schematic) |
 | As above, with an ideal source taking the PMOS tail target 25 mV lower at 85 C and nothing at -40 C | tt and ff unchanged or worse, because the NMOS side binds there; slow_hot 1.36 % |
 | Flatter NMOS target, vcm 15 mV above the divider by an ideal source | 3 misses, all at 1.08 V and 85 C |
 | Flatter NMOS target, vcm divider top 0.15/16 um | 3 misses, all at 1.08 V and 85 C: tt 1.34 %, ss 1.46 %, ff 1.49 %; `cmfb_linearity` 13 to 29 mV and `tail_margin` 48.1 mV at slow_cold (drawn stage), see below |
@@ -176,13 +176,14 @@ amplifier's new balance point, and now centres them on the divider's own vcm (5.
 again). The PMOS input devices lose drain-source voltage as the outputs rise, so the PMOS tail
 sat 3 mV closer to saturation; the PMOS target's diode now takes seven sink units in place of
 six (tail margin at least 55.9 mV over 20 samples at the five corners, drawn stage). A follower
-source of 8/44 um in place of 8/40 um gave the same cold margin with 49.9 dB of supply rejection
+source of 8/44 um in place of 8/40 um left 53.4 mV at slow_cold but 49.9 dB of supply rejection
 at fast_cold sample 15, so we kept the seven units. The hold level of the C_F array and R_F's
 quiet node are the same divider as vcm, so both moved with it.
 
 The design as landed (drawn stage, `signoff sim thd`, no mismatch) misses at the three crossings
-at 1.08 V and 85 C, tt 1.41 %, ss 1.68 % and ff 1.45 %, and reads at most 0.77 % at the other 24. The stronger PMOS target costs slow_hot, where the PMOS
-stack is the tighter one, about 0.2 %.
+at 1.08 V and 85 C, tt 1.41 %, ss 1.68 % and ff 1.45 %, and reads at most 0.77 % at the other
+24. The stronger PMOS target costs slow_hot, where the PMOS stack is the tighter one, about
+0.2 %.
 
 The second stage is the fix that the headroom asks for, but it needs a gate bias that does not
 follow the input common mode, or a non-inverting second stage, and with it a new common-mode

@@ -21,5 +21,9 @@ above the 10 mV band.
 `bench/startup.sp` forces 400 ps steps from 5 ns before to 15 ns after the reset release.
 slow_cold then ran through (`startup` 88.0 us, `settle_release` 146.4 us, `startup_tone` 8.69 dB,
 0.25 ms record), and 40 us runs at tt, fast_hot and slow_hot pass the release. The tone is back at
-200 us and the record at 0.3 ms. The 11.2 mV of sample 1 at fast_cold is not mended and stands
-in `signoff/pending` under `startup_mismatch`.
+200 us and the record at 0.3 ms.
+
+Sample 1 at fast_cold settled once the flatter NMOS tail target and the raised vcm of
+`stack-headroom-slow-hot.md` came in: `startup_mismatch` read 86.6 to 101.6 us over its four
+samples in the clean-clone CI run of 3227feb, and `startup` 43.2 to 87.8 us at the five corners.
+The offset that the release leaves was not analysed further.
