@@ -14,26 +14,26 @@ A switched-bias preamplifier for a MEMS microphone on IHP SG13G2, for an always-
 ## Results
 
 <!-- BEGIN results: written by `make datasheet` (doc/datasheet.py), do not edit -->
-The figures below come from the clean-clone CI run of commit 3765738 on 2026-12-24 (`signoff run signoff/preamp.toml`), whose verdict was SIGNOFF FAIL, and are written by `make datasheet` with the datasheet's own table, which also holds the project's own rows and the drawn input stage's configuration.
+The figures below come from the clean-clone CI run of commit 0d3472c on 2026-12-25 (`signoff run signoff/preamp.toml`), whose verdict was SIGNOFF OPEN, and are written by `make datasheet` with the datasheet's own table, which also holds the project's own rows and the drawn input stage's configuration.
 
 | Row | Limit | Min | Typ | Max | Unit | Values | Netlist |
 |---|---|---|---|---|---|---|---|
-| `supply_current`: Supply current with the clock running, at 1.2 V and 27 C (transistors) | at most 20 | 14.01 | 14.04 | 14.22 | uA | 5 | extracted core |
-| `gain_high`: Gain at 1 kHz, high range (extracted core) | 9.1 to 10.1 | 9.537 | 9.581 to 9.584 | 9.669 | dB | 10 | extracted core |
-| `gain_low`: Gain at 1 kHz, low range (extracted core) | -0.5 to 0.5 | 0.1408 | 0.1408 to 0.1434 | 0.2066 | dB | 10 | extracted core |
-| `noise`: Input-referred noise, A-weighted, 20 Hz to 20 kHz, high range (estimate from .noise with one path held on) | at most 20 | 10.97 | 13.11 | 15.38 | uVrms | 5 | extracted core |
-| `thd`: THD at 250 mVrms differential output and 1 kHz, high range (transistor transient) | at most 1 | 0.03806 | 0.3382 | 1.975 | % | 5 | extracted core |
-| `highpass_high`: High-pass corner, high range, at both ends of the temperature range (transistors) | at most 10 | 0.000865 | 0.03034 | 3.714 | Hz | 15 | extracted core |
-| `highpass_low`: High-pass corner, low range, at both ends of the temperature range (transistors) | at most 10 | 0.0002934 | 0.01029 | 1.258 | Hz | 15 | extracted core |
-| `psrr`: Supply rejection at 1 kHz, referred to the microphone input, over mismatch (transistors) | at least 50 | 52.71 | 53.91 to 60.42 | 69.79 | dB | 100 | extracted core |
-| `cmfb_phase_margin`: Phase margin of the common-mode feedback loop, both ranges (transistors) | at least 55 | 81.56 | 88.78 to 89.44 | 94.77 | deg | 10 | extracted core |
-| `ripple`: Differential output ripple at the clock frequency from swapping paths, peak, over mismatch, before any trim | at most 2 (stretch) | 0.564 | 0.564 to 12.52 | 12.52 | mV | 20 | extracted core |
-| `noise_typical`: Input-referred noise as above, at the typical corner | at most 12 (stretch) | 13.11 | 13.11 | 13.11 | uVrms | 1 | extracted core |
-| `function_typical`: Whole circuit with the clock running, both ranges: worst error of the 1 kHz gain | at most 0.5 | 0.1442 | 0.1442 | 0.1442 | dB | 1 | extracted core |
-| `function`: Whole circuit with the clock running, both ranges: worst error of the 1 kHz gain | at most 0.5 | 0.142 | 0.1442 | 0.2006 | dB | 5 | extracted core |
-| `loop_phase_margin`: Phase margin of the differential capacitive feedback loop, both ranges (transistors) | at least 55 | 88.7 | 89.34 to 90.49 | 91.01 | deg | 10 | extracted core |
-| `startup`: From the supply and microphone bias ramps to the output held within 10 mV differential and 20 mV common mode | at most 1000 |  | not in this run |  | us | 0 | extracted core |
-| `model_gain`: Real-number model against the transistors, gain at 1 kHz, both ranges | at most 0.3 | 0.04929 | 0.05153 | 0.08047 | dB | 5 | model and extracted core |
+| `supply_current`: Supply current with the clock running, at 1.2 V and 27 C (transistors) | at most 20 | 14.32 | 14.32 | 14.46 | uA | 5 | extracted core |
+| `gain_high`: Gain at 1 kHz, high range (extracted core) | 9.1 to 10.1 | 9.543 | 9.585 to 9.588 | 9.67 | dB | 10 | extracted core |
+| `gain_low`: Gain at 1 kHz, low range (extracted core) | -0.5 to 0.5 | 0.1423 | 0.1423 to 0.1448 | 0.207 | dB | 10 | extracted core |
+| `noise`: Input-referred noise, A-weighted, 20 Hz to 20 kHz, high range (estimate from .noise with one path held on) | at most 20 | 10.97 | 13.12 | 15.41 | uVrms | 5 | extracted core |
+| `thd`: THD at 250 mVrms differential output and 1 kHz, high range (transistor transient) | at most 1 | 0.03705 | 0.1864 | 1.684 | % | 5 | extracted core |
+| `highpass_high`: High-pass corner, high range, at both ends of the temperature range (transistors) | at most 10 | 0.0008646 | 0.03047 | 3.744 | Hz | 15 | extracted core |
+| `highpass_low`: High-pass corner, low range, at both ends of the temperature range (transistors) | at most 10 | 0.0002934 | 0.01034 | 1.269 | Hz | 15 | extracted core |
+| `psrr`: Supply rejection at 1 kHz, referred to the microphone input, over mismatch (transistors) | at least 50 | 51.55 | 53 to 62.53 | 66.35 | dB | 100 | extracted core |
+| `cmfb_phase_margin`: Phase margin of the common-mode feedback loop, both ranges (transistors) | at least 55 | 81.5 | 88.91 to 89.6 | 95.18 | deg | 10 | extracted core |
+| `ripple`: Differential output ripple at the clock frequency from swapping paths, peak, over mismatch, before any trim | at most 2 (stretch) | 0.1566 | 0.1566 to 13.03 | 13.03 | mV | 20 | extracted core |
+| `noise_typical`: Input-referred noise as above, at the typical corner | at most 12 (stretch) | 13.12 | 13.12 | 13.12 | uVrms | 1 | extracted core |
+| `function_typical`: Whole circuit with the clock running, both ranges: worst error of the 1 kHz gain | at most 0.5 | 0.1455 | 0.1455 | 0.1455 | dB | 1 | extracted core |
+| `function`: Whole circuit with the clock running, both ranges: worst error of the 1 kHz gain | at most 0.5 | 0.1455 | 0.1455 | 0.2062 | dB | 5 | extracted core |
+| `loop_phase_margin`: Phase margin of the differential capacitive feedback loop, both ranges (transistors) | at least 55 | 88.68 | 89.32 to 90.47 | 90.99 | deg | 10 | extracted core |
+| `startup`: From the supply and microphone bias ramps to the output held within 10 mV differential and 20 mV common mode | at most 1000 | 43.24 | 72.31 | 87.81 | us | 5 | extracted core |
+| `model_gain`: Real-number model against the transistors, gain at 1 kHz, both ranges | at most 0.3 | 0.04824 | 0.05345 | 0.08342 | dB | 5 | model and extracted core |
 | `logic_bench`: Failed checks of the phase generator's bench, reset test included | at most 0 | 0 | 0 | 0 |  | 1 | RTL in Icarus |
 | `logic_route`: Routing and design-rule violations of the phase generator | at most 0 | 0 | 0 | 0 |  | 1 | routed layout (OpenROAD) |
 | `logic_slack`: Worst setup and hold slack of the phase generator | at least 0 | 0.1239 | 0.1239 | 0.1239 | ns | 1 | routed layout (OpenROAD) |
@@ -43,15 +43,15 @@ The figures below come from the clean-clone CI run of commit 3765738 on 2026-12-
 
 The noise figure is an estimate from `.noise` with path L held on. PSP does not model the flicker-noise reset that the switching relies on, so the figure takes no credit for it.
 
-The run above ended in SIGNOFF FAIL rather than OPEN for two faults of the `startup` bench, which the commits after it mend: at slow_cold the transient stopped with "timestep too small" at the release of `rst_n` at 20 us, which now gets forced steps of its own, and that run had moved the test tone from 200 to 160 us to save CI time, so the start-up mismatch sample 1 at fast_cold was judged only 14 us after the settle release; the tone is back at 200 us, and the sample still ends 11.2 mV out, an open item. `startup` at slow_cold with the forced steps then read 88.0 us, `settle_release` 146.4 us and `startup_tone` 8.69 dB (`signoff sim`, 0.25 ms record), and the `startup` row is shown as not in the run above. Every other row gave a value at all five corners.
+The run above ended in SIGNOFF OPEN. Every row gave a value at all five corners, and each row that it missed stands in `signoff/pending`.
 
-THD fails at 1.08 V with 85 C on every process: `thd` at slow_hot and `thd_range` at its three crossings of that supply and temperature read 1.41 % (tt), 1.68 % (ss) and 1.45 % (ff) against 1 % (`signoff sim thd` on the drawn stage, no mismatch), and every other crossing of 1.08, 1.2 and 1.32 V with -40, 27 and 85 C reads at most 0.77 %. There the single stage's stacks leave the outputs less room than the swing needs, and a second stage would need a gate bias and common-mode loop of another architecture (`doc/notes/stack-headroom-slow-hot.md`).
+THD fails at 1.08 V with 85 C on every process: `thd` at slow_hot and `thd_range` at its three crossings of that supply and temperature read 1.41 % (tt), 1.68 % (ss) and 1.45 % (ff) against 1 % in the run above, and every other crossing of 1.08, 1.2 and 1.32 V with -40, 27 and 85 C reads at most 0.77 %. There the single stage's stacks leave the outputs less room than the swing needs, and a second stage would need a gate bias and common-mode loop of another architecture (`doc/notes/stack-headroom-slow-hot.md`).
 
-The open items stand in `signoff/pending`: those THD crossings, `range_change_offset` at fast_hot (18.9 mV, the other corners 0.1 to 2.3 mV, R_F rectifying a loud tone at 85 C, `doc/notes/range-switch-offset.md`), `bias_startup` at slow_hot (the NMOS tail ends 10.1 mV below its target), `startup_mismatch` at fast_cold sample 1 (the settle release leaves 11.2 mV of differential output against a 10 mV band), the `accumulation` row with three recorded attempts (`doc/notes/accumulation-attempts.md`), a settle release that waits for the bias and a start-up row with a slow `vmic` ramp, neither built yet, and a finding of the crossings (`doc/crossings.md`, made by `make crossings` outside CI on commit 3765738): supply rejection of 40.4 to 43.5 dB at fs, 1.08 V and -40 C (`doc/notes/crossing-misses.md`). The two stretch rows, `ripple` and `noise_typical`, are printed and missed; `ripple` reads 12.52 mV at tt sample 15, worse than the 8.99 mV of commit a4f9180, and the cause is not yet known.
+The open items stand in `signoff/pending`: those THD crossings, `range_change_offset` at fast_hot (18.2 mV, the other corners 0.09 to 1.3 mV, R_F rectifying a loud tone at 85 C, `doc/notes/range-switch-offset.md`), `bias_startup` at slow_hot (the NMOS tail reaches the 10 mV band of its target only at 285 us, against 250), the `accumulation` row with three recorded attempts (`doc/notes/accumulation-attempts.md`), a settle release that waits for the bias and a start-up row with a slow `vmic` ramp, neither built yet, and a finding of the crossings (`doc/crossings.md`, made by `make crossings` outside CI on commit 3765738): supply rejection of 40.4 to 43.5 dB at fs, 1.08 V and -40 C (`doc/notes/crossing-misses.md`). The two stretch rows, `ripple` and `noise_typical`, are printed and missed; `ripple` reads 13.03 mV at tt sample 3, worse than the 8.99 mV of commit a4f9180, and the cause is not yet known.
 
-The real-number model (`doc/model.md`) takes C_F, C_C, R_F, R_B, the loop gain, the noise density, the path offsets and a compression curve from block and held-clock runs at each corner. Its THD sweep (`make model-thd`, last made in the CI clone of a4f9180 on the design before the five corners, and not in the datasheet's run) put the 1 % THD point of both ranges at 254 to 291 mVrms of output over the three corners, and its range-switching runs at tt (`doc/model.md`) leave an offset of at most 0.4 mV after a change at any phase of a loud tone, since the unused C_F plates rest at the input nodes' level and a change no longer restarts the settle window. The transistor row `range_change_offset` judges the same at every corner. The phase generator routes through the kit's stock OpenROAD flow, and its delay line's taps time at 0.48 ns at the fast Liberty corner and 1.29 ns at the slow one (`flow` bench, figures without rows).
+The real-number model (`doc/model.md`) takes C_F, C_C, R_F, R_B, the loop gain, the noise density, the path offsets and a compression curve from block and held-clock runs at each corner. Its THD sweep (`make model-thd`, made on commit 0d3472c outside CI) puts the 1 % THD point of both ranges at 307 to 328 mVrms of output at tt, slow_cold and fast_hot, and its range-switching runs at tt (`doc/model.md`) leave an offset of at most 0.4 mV after a change at any phase of a loud tone, since the unused C_F plates rest at the input nodes' level and a change no longer restarts the settle window. The transistor row `range_change_offset` judges the same at every corner. The phase generator routes through the kit's stock OpenROAD flow, and its delay line's taps time at 0.48 ns at the fast Liberty corner and 1.29 ns at the slow one (`flow` bench, figures without rows).
 
-The clean-clone CI run of 3765738, the first at five corners, took 3646 s on 8 cores (the preamplifier's spec check 3194 s and its three planted faults 423 s, with the input stage's configuration beside it), so CI misses its 60-minute budget by about a minute and its 45-minute aim. The commits after it lengthen the start-up record back to 0.3 ms and let the slow_cold start-up run to its end, which adds an estimated 5 minutes (not yet measured in a whole run). A clocked whole-circuit millisecond cost 35 to 62 CPU minutes in that run (`startup`, 0.25 ms records, tt and fast_cold samples at the low end, tt and fast_hot on the loaded machine at the high end). Held-clock transients no longer pay for the clock source's breakpoints, which took `thd` at tt from 218 to 51 s. The clocked benches `system` (0.3 ms per range at each corner) and `startup` (nine runs) still set CI's length.
+The clean-clone CI run of 0d3472c took 2873 s on 8 cores (the preamplifier's spec check 2495 s and its three planted faults 356 s, with the input stage's configuration beside it), within CI's 60-minute budget and over its 45-minute aim. A clocked whole-circuit millisecond cost 27 to 48 CPU minutes in that run (`startup`, 0.3 ms records, the mismatch samples at the low end, tt and slow_cold at the high end). The `thd` deck releases settle and records 1.05 ms, and its 32 runs for `thd` and `thd_range` took 21.5 CPU minutes in one `signoff sim thd` on 8 cores on commit 9c3f74f. The clocked benches `system` (0.3 ms per range at each corner) and `startup` (nine runs) still set CI's length.
 
 ## Use
 

@@ -146,22 +146,25 @@ passes 3 %, in both ranges at the picked trim code, with the noise turned off so
 levels show distortion alone. It writes `build/model/thd_sweep.csv` (corner, range,
 output_mvrms, thd_pct) for the datasheet's plot. Each overload point is interpolated in log THD
 against log level; so is the THD at 250 mVrms, which is why it differs a little from the bench's
-direct figure. Made with the files of commit 93416b7 on the parameters of the runs above.
+direct figure. Made with the files of commit 0d3472c, on the parameters of that commit's own
+`model` bench runs at the three corners, not on those of the table above.
 
 | Corner | Range | Trim code | THD at 10 mVrms (%) | THD at 250 mVrms (%) | Output at 1 % THD (mVrms) | Output at 3 % THD (mVrms) |
 |---|---|---|---|---|---|---|
-| tt | high | 3 | 0.0035 | 0.372 | 278 | 320 |
-| tt | low | 3 | 0.0034 | 0.372 | 278 | 320 |
-| slow_cold | high | 1 | 0.0235 | 0.890 | 253 | 293 |
-| slow_cold | low | 1 | 0.0235 | 0.890 | 254 | 293 |
-| fast_hot | high | 5 | 0.0059 | 0.636 | 293 | 354 |
-| fast_hot | low | 5 | 0.0052 | 0.636 | 292 | 354 |
+| tt | high | 3 | 0.0113 | 0.156 | 307 | 347 |
+| tt | low | 3 | 0.0112 | 0.156 | 307 | 347 |
+| slow_cold | high | 1 | 0.0018 | 0.101 | 310 | 344 |
+| slow_cold | low | 1 | 0.0018 | 0.101 | 310 | 344 |
+| fast_hot | high | 5 | 0.0031 | 0.384 | 328 | 354 |
+| fast_hot | low | 5 | 0.0022 | 0.384 | 327 | 354 |
 
 The compression is taken from the high range and applied to the output in both ranges, so both
 ranges overload at the same output level, and the low range takes 9.6 dB more input for it. The
-low range's own transfer has not been simulated on transistors. At slow_cold the 1 % point lies
-just above 250 mVrms, in line with the `thd` bench's 0.75 % there. The THD at 10 mVrms is
-that of the fitted polynomial near zero, and its digits below 0.01 % mean little.
+low range's own transfer has not been simulated on transistors. The `thd` bench read 0.19, 0.10
+and 0.70 % at 250 mVrms at the same three corners in the clean-clone CI run of 0d3472c, so the
+model reads low at fast_hot. The sweep does not reach the crossings at 1.08 V and 85 C where
+the transistor rows miss. The THD at 10 mVrms is that of the fitted polynomial near zero, and
+its digits below 0.01 % mean little.
 
 ## Range switching
 
