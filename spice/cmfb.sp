@@ -2,8 +2,7 @@
 
 * VCM DIVIDER
 * Two PMOS diodes, each in its own well. The top one is shorter, so vcm sits 7 to 25 mV above
-* vdd/2, where the output swing is centred between the two stacks once the NMOS tail target
-* is flattened.
+* vdd/2, where the output swing is centred between the two stacks.
 xdiv_top vcm vcm vdd vdd sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xdiv_bot vss vss vcm vcm sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 

@@ -138,8 +138,8 @@ xrp_tail rep_tp ibias vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u
 
 * TAIL TARGETS
 * The difference of two gate-source voltages at a large density ratio follows the tails'
-* saturation voltage, about 4.6 kT/q. The margin still grows from slow_cold to fast_hot, so
-* slow_cold with mismatch sets the target.
+* saturation voltage, about 4.6 kT/q. The PMOS margin still grows from the cold corners to the
+* hot ones, so slow_cold with mismatch sets the PMOS target, and the fast corners set the NMOS one.
 * The NMOS diode is short, so its halo implant adds a threshold step that hardly moves with
 * temperature, and a smaller density ratio gives the same cold target with less rise at 85 C,
 * where the stack has no room to spare at 1.08 V.

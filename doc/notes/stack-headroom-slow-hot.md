@@ -142,8 +142,9 @@ The `thd` deck now releases settle through the circuit's own switches, 10 us int
 opens no holder under the tone. The new row `thd_range` runs it at every crossing of 1.08, 1.2
 and 1.32 V with -40, 27 and 85 C, with the process and passives of tt, slow_cold and fast_hot.
 On the design of commit 90cf012 (drawn stage, `signoff sim thd`, no mismatch) it missed at 7 of
-its 27 crossings, and the real release read 10 to 20 % higher than the holders that opened 1 ns
-into the run.
+its 27 crossings. The real release reads higher than the holders that opened 1 ns into the run:
+0.436 against 0.338 % at tt and 2.19 against 1.98 % at slow_hot, and 0.038 % at fast_cold either
+way (old deck in the CI run of 3765738).
 
 | Process | 1.08 V, 27 C | 1.08 V, 85 C | 1.2 V, 85 C |
 |---|---|---|---|
