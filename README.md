@@ -51,7 +51,7 @@ The open items stand in `signoff/pending`: those THD crossings, `range_change_of
 
 The real-number model (`doc/model.md`) takes C_F, C_C, R_F, R_B, the loop gain, the noise density, the path offsets and a compression curve from block and held-clock runs at each corner. Its THD sweep (`make model-thd`, made on commit 0d3472c outside CI) puts the 1 % THD point of both ranges at 307 to 328 mVrms of output at tt, slow_cold and fast_hot, and its range-switching runs at tt (`doc/model.md`) leave an offset of at most 0.4 mV after a change at any phase of a loud tone, since the unused C_F plates rest at the input nodes' level and a change no longer restarts the settle window. The transistor row `range_change_offset` judges the same at every corner. The phase generator routes through the kit's stock OpenROAD flow, and its delay line's taps time at 0.48 ns at the fast Liberty corner and 1.29 ns at the slow one (`flow` bench, figures without rows).
 
-The clean-clone CI run of 0d3472c took 2873 s on 8 cores (the preamplifier's spec check 2495 s and its three planted faults 356 s, with the input stage's configuration beside it), within CI's 60-minute budget and over its 45-minute aim. A clocked whole-circuit millisecond cost 27 to 48 CPU minutes in that run (`startup`, 0.3 ms records, the mismatch samples at the low end, tt and slow_cold at the high end). The `thd` deck releases settle and records 1.05 ms, and its 32 runs for `thd` and `thd_range` took 21.5 CPU minutes in one `signoff sim thd` on 8 cores on commit 9c3f74f. The clocked benches `system` (0.3 ms per range at each corner) and `startup` (nine runs) still set CI's length.
+The clean-clone CI run of 0d3472c took 2873 s on 8 cores (the preamplifier's spec check 2495 s and its three planted faults 356 s, with the input stage's configuration beside it), within CI's 60-minute budget and over its 45-minute aim. A second clean-clone run, of 10f3dbf, which changes comments and notes alone, gave identical figures in 3434 s (spec check 2939 s, faults 465 s), so the run time varies by a fifth between runs and its margin under 60 minutes is small. A clocked whole-circuit millisecond cost 27 to 48 CPU minutes in that run (`startup`, 0.3 ms records, the mismatch samples at the low end, tt and slow_cold at the high end). The `thd` deck releases settle and records 1.05 ms, and its 32 runs for `thd` and `thd_range` took 21.5 CPU minutes in one `signoff sim thd` on 8 cores on commit 9c3f74f. The clocked benches `system` (0.3 ms per range at each corner) and `startup` (nine runs) still set CI's length.
 
 ## Use
 
